@@ -1,0 +1,152 @@
+"""Bitstream measurements"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose vectors are given in order.
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2n columns: t, v1, t, v2, ...
+    """
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasurementError(
+                    f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: holds a value that is not finite")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return columns
+
+
+def falling_edges(time, clock, threshold):
+    """Times at which the clock falls through the threshold, interpolated."""
+    above = clock > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = clock[index], clock[index + 1]
+    return t0 + (v0 - threshold) * (t1 - t0) / (v0 - v1)
+
+
+def sample_bits(time, clock, stream, threshold):
+    """Sample the bitstream on every falling clock edge, as the decimator does."""
+    edges = falling_edges(time, clock, threshold)
+    if len(edges) == 0:
+        raise MeasurementError("the clock never falls")
+    levels = np.interp(edges, time, stream)
+    unsettled = np.abs(levels - threshold) < 0.4 * threshold
+    if np.any(unsettled):
+        first = edges[np.nonzero(unsettled)[0][0]]
+        raise MeasurementError(f"bitstream between levels at a sampling edge ({first:.4g} s)")
+    return edges, (levels > threshold).astype(int)
+
+
+def sinc2_weights(n):
+    """Taps of a sinc2 filter of n clocks: 1, 2, ..., n, ..., 2, 1 over 2n - 1 clocks."""
+    if n < 1:
+        raise MeasurementError("a sinc2 filter needs at least one clock")
+    rising = np.arange(1, n + 1, dtype=float)
+    return np.concatenate([rising, rising[-2::-1]])
+
+
+def sinc2_average(bits, n):
+    """sinc2-weighted average of the last 2n - 1 bits, normalised by n squared."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < 2 * n - 1:
+        raise MeasurementError(f"{len(bits)} bits, a sinc2 of {n} clocks needs {2 * n - 1}")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("a bit is neither 0 nor 1")
+    window = bits[len(bits) - (2 * n - 1):]
+    return float(np.dot(sinc2_weights(n), window) / n ** 2)
+
+
+def ideal_average(difference_high, difference_low):
+    """Bitstream average that balances the bridge, from replica currents.
+
+    difference_high and difference_low are I(A) - I(B), the differential current
+    that the bridge and DAC push into the virtual grounds with D = 1 and D = 0.
+    A balanced loop has mu * high + (1 - mu) * low = 0.
+    """
+    if not (math.isfinite(difference_high) and math.isfinite(difference_low)):
+        raise MeasurementError("a replica current is not finite")
+    if difference_high <= 0 or difference_low >= 0:
+        raise MeasurementError(
+            f"replica currents have the wrong signs: D=1 gives {difference_high:.4g} A, "
+            f"D=0 gives {difference_low:.4g} A")
+    return difference_low / (difference_low - difference_high)
+
+
+def replica_differences(path):
+    """Differential replica currents at the end of the run, from a wrdata file.
+
+    The file holds the currents into the held virtual grounds of two replica
+    bridges: A and B with D = 1, then A and B with D = 0.
+    """
+    columns = read_columns(path, ["a_high", "b_high", "a_low", "b_low"])
+    half = len(columns["time"]) // 2
+    last = {name: float(np.mean(values[half:])) for name, values in columns.items()}
+    return last["a_high"] - last["b_high"], last["a_low"] - last["b_low"]
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def bitstream_figures(directory, vdd, clocks, taps):
+    """Figures of a converter run: average, ideal, error."""
+    waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs"])
+    edges, bits = sample_bits(waves["time"], waves["clk"], waves["bs"], vdd / 2)
+    print(f"{len(bits)} bits sampled on CLK falling", flush=True)
+    if len(bits) < clocks:
+        raise MeasurementError(f"{len(bits)} bits sampled, the run must give {clocks}")
+    average = sinc2_average(bits[len(bits) - clocks:], taps)
+    high, low = replica_differences(os.path.join(directory, "replica.dat"))
+    ideal = ideal_average(high, low)
+    return {"average": average, "ideal": ideal, "error": abs(average - ideal),
+            "plain_average": float(np.mean(bits[len(bits) - clocks:]))}
+
+
+def main(clocks=400, taps=200):
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = bitstream_figures(directory, vdd, clocks, taps)
+    except (KeyError, ValueError) as error:
+        print(f"post: supply voltage not given: {error}", file=sys.stderr)
+        return 1
+    except MeasurementError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    for name in ("average", "ideal", "error", "plain_average"):
+        report(name, figures[name])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+SORBIT readout at the ends of the bitstream range
+
+.include cells/int1.spice
+.include cells/readout.spice
+
+.param mu=0.85
+.param tclock=2u
+.param tenable=3.3u
+.param clocks=460
+.csparam tclock={tclock}
+.csparam tenable={tenable}
+.csparam clocks={clocks}
+
+* trim resistors that move the bridge ratio to mu: each adds Rdac / (2 |mu - 1/2|)
+* of conductance to one side, with a w = 1 xhigh_po body of about 2119 ohm/um
+.param rtrim={100k / abs(mu - 0.5)}
+.param ltrim={(rtrim - 160) / 2119 + 0.06}
+
+.subckt bench_bridge VDD VSS ENB D DB A B
+xbridge VDD VSS ENB D DB A B bridge
+.if (mu > 0.5)
+xtrim_a A VSS VSS sky130_fd_pr__res_xhigh_po w=1 l={ltrim}
+xtrim_b VDD B VSS sky130_fd_pr__res_xhigh_po w=1 l={ltrim}
+.else
+xtrim_a VDD A VSS sky130_fd_pr__res_xhigh_po w=1 l={ltrim}
+xtrim_b B VSS VSS sky130_fd_pr__res_xhigh_po w=1 l={ltrim}
+.endif
+.ends bench_bridge
+
+* supply
+vsupply vdd 0 {vdd}
+
+* clock generator with 2 ns edges behind 1 kohm
+vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 998n {tclock})
+rclock clock_source clk 1k
+
+* enable at an arbitrary clock phase
+venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+2n} {vdd})
+renable enable_source en 1k
+
+xbridge vdd 0 enb d db a b bench_bridge
+xreadout vdd 0 clk en a b d db bs enb readout
+
+* estimated wire loads between bridge and readout
+cwire_a a 0 30f
+cwire_b b 0 30f
+cwire_d d 0 15f
+cwire_db db 0 15f
+
+* decimator input as load
+cdecimator bs 0 5f
+
+* replica bridges with virtual grounds held at mid supply
+xreplica_high vdd 0 0 vdd 0 ah bh bench_bridge
+xreplica_low vdd 0 0 0 vdd al bl bench_bridge
+vah ah 0 {vdd/2}
+vbh bh 0 {vdd/2}
+val al 0 {vdd/2}
+vbl bl 0 {vdd/2}
+
+.control
+set num_threads=1
+save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(a) v(b)
+
+* check the operating point
+op
+strcmp opcheck $curplot op1
+if $opcheck = 0
+  echo "op_status = 1"
+else
+  echo "op_status = 0"
+  quit 1
+end
+let vbridge = v(a)
+if abs(vbridge) > 2.5
+  echo "false operating point: A at $&vbridge V"
+  quit 1
+end
+
+* run the readout
+let tstop = tenable + clocks * tclock
+tran 10n $&tstop 0 50n
+wrdata bitstream.dat v(clk) v(bs)
+wrdata replica.dat i(vah) i(vbh) i(val) i(vbl)
+
+* virtual-ground swing over the last 400 clocks
+let tfrom = tstop - 400 * tclock
+meas tran vg_max max v(a,b) from=$&tfrom to=$&tstop
+meas tran vg_min min v(a,b) from=$&tfrom to=$&tstop
+let vg_peak_mv = 1000 * abs(vg_max)
+if abs(vg_min) > abs(vg_max)
+  let vg_peak_mv = 1000 * abs(vg_min)
+end
+echo "vg_peak_mv = $&vg_peak_mv"
+.endc
+.end

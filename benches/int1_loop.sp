@@ -1,0 +1,123 @@
+* int1 loop gain, differential and common mode
+.include cells/int1.spice
+
+* supplies and bias
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+* 2 uA sink standing in for the bias cell's IREF1
+iref IREF VSS 2u
+
+* chopper held in PH1
+vph1 PH1 0 {vdd}
+vph1b PH1B 0 0
+vph2 PH2 0 0
+vph2b PH2B 0 {vdd}
+
+* bridge source impedance, 42 kohm at VDD/2 on each input
+xrpt VDD INP VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
+xrpb INP VSS VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
+xrnt VDD INN VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
+xrnb INN VSS VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
+
+* int1 as in cells/int1.spice, opened between the core and C1 for the probes
+xcore VDD VSS INP INN OUTPA OUTNA IREF PH1 PH1B PH2 PH2B int1_core
+xc1n OUTN INP sky130_fd_pr__cap_mim_m3_1 W=29.85 L=24.85 MF=40 m=40
+xc1p OUTP INN sky130_fd_pr__cap_mim_m3_1 W=29.85 L=24.85 MF=40 m=40
+
+* differential loop probes at the core outputs, zero at DC
+vtp OUTP OUTPA dc 0 ac 0
+vtn OUTN OUTNA dc 0 ac 0
+itp 0 OUTP dc 0 ac 0
+itn 0 OUTN dc 0 ac 0
+
+* common-mode loop probes at the CMFB sense node, zero at DC
+* The CMFB loop closes inside the core, so it is opened at its sense node xcore.cms. A current
+* across each sense resistor is a series voltage of I Rsense, and a current into xcore.cms is
+* the shunt injection of the same break.
+icsp OUTPA xcore.cms dc 0 ac 0
+icsn OUTNA xcore.cms dc 0 ac 0
+icsh 0 xcore.cms dc 0 ac 0
+
+* next stages' inputs: 0.1 pF MIM for the int2 and comparator pairs
+xlp OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
+xln OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
+* estimated wire load
+cwp OUTP VSS 20f
+cwn OUTN VSS 20f
+
+.control
+set num_threads=1
+set noaskquit
+
+* check the operating point
+op
+let vg = (v(INP) + v(INN))/2
+let vocm = (v(OUTP) + v(OUTN))/2
+let vod = v(OUTP) - v(OUTN)
+let vid = v(INP) - v(INN)
+print vg vocm vod vid v(xcore.x1) v(xcore.y1) v(xcore.tail) v(xcore.fa) v(xcore.na)
+let opok = (abs(vg - v(VDD)/2) lt 0.02) & (abs(vocm - v(VDD)/2) lt 0.3) & (abs(vod) lt 0.05)
+if opok
+  echo operating point: converged with inputs and outputs near VDD/2
+else
+  echo operating point: FAILED
+  quit 1
+end
+
+* differential loop, voltage then current injection
+alter vtp acmag=1
+alter vtn acmag=-1
+ac dec 40 10 1g
+let tvd = -(v(OUTPA) - v(OUTNA))/(v(OUTP) - v(OUTN))
+alter vtp acmag=0
+alter vtn acmag=0
+alter itp acmag=1
+alter itn acmag=-1
+ac dec 40 10 1g
+let iret = i(vtp) - i(vtn)
+let tid = iret/(2 - iret)
+let tdm = (ac1.tvd*tid - 1)/(ac1.tvd + tid + 2)
+
+* common-mode loop, voltage then current injection
+alter itp acmag=0
+alter itn acmag=0
+alter icsp acmag=1
+alter icsn acmag=1
+ac dec 40 10 1g
+let rsense = real(v(xcore.cms)[0] - v(OUTPA)[0])
+let tvc = -(v(xcore.cms) - rsense)/v(xcore.cms)
+alter icsp acmag=0
+alter icsn acmag=0
+alter icsh acmag=1
+ac dec 40 10 1g
+let iret = (2*v(xcore.cms) - v(OUTPA) - v(OUTNA))/ac3.rsense
+let tic = iret/(1 - iret)
+let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+print ac3.rsense
+
+* unity-gain frequencies and phase margins
+let dm_db = db(ac2.tdm)
+let cm_db = db(tcm)
+let dm_pm = 180 + 180/pi*cph(ac2.tdm)
+let cm_pm = 180 + 180/pi*cph(tcm)
+meas ac ugf_dm when dm_db=0 fall=last
+meas ac ugf_cm when cm_db=0 fall=last
+meas ac phase_dm find dm_pm at=ugf_dm
+meas ac phase_cm find cm_pm at=ugf_cm
+meas ac gain_dm_db max dm_db
+meas ac gain_cm_db max cm_db
+let pm_dm = phase_dm - 360*floor((phase_dm + 180)/360)
+let pm_cm = phase_cm - 360*floor((phase_cm + 180)/360)
+if length(pm_dm) = 1 & length(pm_cm) = 1
+  let ugf_dm_mhz = ugf_dm/1e6
+  let ugf_cm_mhz = ugf_cm/1e6
+  echo ugf_dm_mhz = $&ugf_dm_mhz
+  echo ugf_cm_mhz = $&ugf_cm_mhz
+  echo pm_dm_deg = $&pm_dm
+  echo pm_cm_deg = $&pm_cm
+else
+  echo a phase-margin measure did not run
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,85 @@
+int2 common-mode loop with C2 and the comparator load
+
+* supplies and bias
+vsup vdd 0 {vdd}
+vsupc vddc 0 {vdd}
+vgnd vss 0 0
+iref iref vss dc 2u
+
+* int1 output common mode through its output resistance
+vcm cm vss {vdd/2}
+rsp cm inp 20k
+rsn cm inn 20k
+
+* device under test, comparator with its clocks held low
+xdut vdd vss inp inn outp outn iref int2
+xcmp vddc vss outp outn cm cm vss vss d db bs comparator
+cdp d vss 60f
+cdn db vss 60f
+
+* loop probe at the sense feed resistors RSP and RSN, zero DC
+* A current source across each resistor is a series voltage of I times R.
+isp outp xdut.sp dc 0 ac 0
+isn outn xdut.sn dc 0 ac 0
+iinjp vss xdut.sp dc 0 ac 0
+iinjn vss xdut.sn dc 0 ac 0
+
+.control
+set num_threads=1
+
+* check the operating point
+op
+let cm_out = (v(outp) + v(outn))/2
+let op_ok = abs(cm_out - v(cm)) lt 0.15 and abs(v(outp) - v(outn)) lt 0.05
+echo "op_outp_v = $&v(outp)"
+echo "op_outn_v = $&v(outn)"
+let supply_ua = -vsup#branch*1e6
+echo "op_int2_supply_ua = $&supply_ua"
+if op_ok
+  echo "op_status = 1"
+else
+  echo "op_status = 0"
+  quit 1
+end
+
+* voltage injection, common mode on both sides
+alter isp acmag = 1
+alter isn acmag = 1
+ac dec 40 1 100meg
+let vb = (v(xdut.sp) + v(xdut.sn))/2
+let va = (v(outp) + v(outn))/2
+let rs = real(vb[0] - va[0])
+let v1 = vb/(-rs)
+let i1 = ((va - vb)/rs + 1)/(-rs)
+let rs_kohm = rs/1e3
+echo "probe_r_kohm = $&rs_kohm"
+
+* current injection, common mode into both sense nodes
+alter isp acmag = 0
+alter isn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 40 1 100meg
+let v2 = (v(xdut.sp) + v(xdut.sn))/2
+let i2 = ((v(outp) + v(outn))/2 - v2)/ac1.rs
+
+* return ratio from both injections
+let t = ac1.v1*(i2 - ac1.v1)/(ac1.v1*ac1.v1 - v2*ac1.i1)
+let tmag = mag(t)
+let tph = cph(t)*180/pi
+let ugf = -1
+let ph_ugf = 999
+meas ac ugf when tmag=1 fall=1
+meas ac ph_ugf find tph when tmag=1 fall=1
+meas ac t_dc_db find vdb(t) at=10
+if ugf lt 0 or ph_ugf gt 900
+  echo "unity-gain frequency not found"
+  quit 1
+end
+let pm = 180 + ph_ugf
+let ugf_khz = ugf/1e3
+echo "ugf_khz = $&ugf_khz"
+echo "pm_cm_deg = $&pm"
+echo "t_dc_db = $&t_dc_db"
+.endc
+.end

@@ -1,0 +1,62 @@
+SORBIT supply power while converting
+
+.include cells/int1.spice
+.include cells/readout.spice
+.include cells/sorbit.spice
+
+.param tclock=2u
+.param tenable=3.3u
+.param skip=30
+.param clocks=20
+.csparam tclock={tclock}
+.csparam tenable={tenable}
+.csparam skip={skip}
+.csparam clocks={clocks}
+
+* supply
+vsupply vdd 0 {vdd}
+
+* clock generator with 2 ns edges behind 1 kohm
+vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 998n {tclock})
+rclock clock_source clk 1k
+
+* enable at an arbitrary clock phase
+venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+2n} {vdd})
+renable enable_source en 1k
+
+xdut vdd 0 clk en bs sorbit
+
+* decimator input as load
+cdecimator bs 0 5f
+
+.control
+set num_threads=1
+save i(vsupply) v(vdd) v(bs) v(xdut.a)
+
+* check the operating point
+op
+strcmp opcheck $curplot op1
+if $opcheck = 0
+  echo "op_status = 1"
+else
+  echo "op_status = 0"
+  quit 1
+end
+let vbridge = v(xdut.a)
+if abs(vbridge) > 2.5
+  echo "false operating point: A at $&vbridge V"
+  quit 1
+end
+let idle_na = -1e9 * i(vsupply)
+echo "disabled supply current: $&idle_na nA at the operating point"
+
+* run past start-up, then average the supply current over whole clocks
+let tfrom = tenable + skip * tclock
+let tstop = tfrom + clocks * tclock
+tran 5n $&tstop 0 20n
+meas tran supply_current avg i(vsupply) from=$&tfrom to=$&tstop
+meas tran supply_voltage avg v(vdd) from=$&tfrom to=$&tstop
+let power_uw = -1e6 * supply_current * supply_voltage
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, and again by a second reading of the plan against the specification. Each finding below is a failing case worked through the plan, with its severity, the fix, and the test or run that covers it. A covering test that belongs to a part not built yet says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A single-stage int1 must steer its input pair by the whole DAC and bridge current (up to 10 uA a side), so the virtual grounds move 20 to 30 mV, differently in the two DAC states, and mu is off by 2e-3 to 6e-3.
+     - blocking
+     - int1 is two-stage: a folded-cascode first stage with the lvt pair, a class-AB output stage that carries the C1 current, and Miller capacitors, so the pair sees about Cc/C1 of the node current.
+     - The ends bench at mu = 0.15 and 0.85 (row function_corners), which prints vg_peak_mv. The model's int1 transfer at three temperatures waits for the model.
+   * - R2
+     - The readout-error row could not fail: within a corner only the resistors moved with temperature, and a first-order fit removes every constant.
+     - major
+     - The model takes offset, int1 transfer, switch resistance and DAC edge timing at -40, 27 and 85 C.
+     - Not built yet: a model unit test with an injected curved offset drift, and ``make linearity``. Both wait for the model (pending ``model``).
+   * - R3
+     - With the SR latch driving the DAC, each edge lands after the comparator's input-dependent resolution time, about 9.5 mK after the fit.
+     - major
+     - A kit flip-flop clocked about 20 ns after CLK rises retimes the decision, and matched drivers give D and DB.
+     - The comparator bench at slow_cold with inputs of 1, 10 and 300 mV of each sign (spread of the D crossing under 25 ps), run outside CI.
+   * - R4
+     - The decimator sampled BS on the edge that launches it, so slow decisions were counted a clock late.
+     - major
+     - BS comes from the retiming flip-flop and is sampled on CLK falling. The bitstream measurement samples on CLK falling too.
+     - ``tests/test_bitstream.py`` (samples fall half a period after the launching edge). The routed decimator's setup and hold against the BS delay wait for the decimator.
+   * - R5
+     - The first codes after EN held half a window and start-up bits, and an asynchronous EN could cut clock pulses.
+     - major
+     - EN is synchronised by two flip-flops, a glitch-free clock gate releases the analog clocks, and the decimator holds reset for 64 clocks and masks the first READY.
+     - The startup bench with EN off and on at an arbitrary CLK phase. The Icarus test of READY and the first CODE waits for the decimator.
+   * - R6
+     - Every transistor run sat at mu 0.46 to 0.54 because ngspice drops the xhigh_po coefficient, so the range ends were never simulated.
+     - major
+     - The converter is split into bridge and readout, and the ends bench drives the readout from the bridge with kit trim resistors that set mu to 0.15 or 0.85.
+     - Row function_corners (ends bench) at every corner. The crossings run waits for corner closure.
+   * - R7
+     - The range arithmetic held Rdac fixed, although it is the same xhigh_po type as Rn.
+     - minor
+     - mu = 1/2 + 0.7 (1 - Rn/Rp), 0.35 to 0.64 at tt on the card.
+     - Not built yet: a model unit test expecting 0.347 and 0.639 (pending ``model``).
+   * - R8
+     - An output chopper at the high-impedance outputs is a switched-capacitor load that limits the gain to 60 to 65 dB.
+     - minor
+     - The output choppers sit at low-impedance nodes inside the folded cascode.
+     - Not built yet: a transient gain measurement of int1 with the choppers running.
+   * - R9
+     - The quantization line of the noise budget was 2 to 3 times low.
+     - minor
+     - The line is the rms of (e[n] - 2 e[n-N] + e[n-2N]) / N^2 with N = 2500, 0.31 mK as simulated.
+     - Not built yet: a noise-free model run at 27 C (pending ``model``).
+   * - R10
+     - A 50 uV residual offset alone uses up the 50 mK/V supply-sensitivity stretch row as simulated.
+     - minor
+     - The design target for the residual offset is 20 uV. The binding row stays at 50 uV.
+     - The offset bench (30 mismatch samples). The model's supply sensitivity with the worst sample waits for the model.
+   * - S1
+     - The model took int1's residual offset from runs without mismatch, where a fully differential amplifier reads about zero, so the largest line of the readout-error budget vanished. A die with 50, 0 and 50 uV at the three temperatures leaves 25 uV after the fit, 43 mK as simulated.
+     - major
+     - The model must take each fixed-seed mismatch sample's offset at -40, 27 and 85 C, with the same devices at each temperature, and report the worst readout error and supply sensitivity.
+     - Not built yet (pending ``model_offset_samples``).
+   * - S2
+     - A chopper at the folding nodes leaves the NMOS current sinks of the output branches unchopped. 2 mV of threshold mismatch in 50 uS sinks over an input gm of 100 uS is 1 mV of offset, and their 1/f noise stays in band.
+     - major
+     - int1_core has a second output chopper at the sources of the NMOS cascodes, driven by the same phases.
+     - The offset bench (30 mismatch samples at tt), with the choppers running.
+   * - S3
+     - The model's static transfer of int1 misses the transient after each DAC edge. Unequal settling of rising and falling edges at mu = 0.35 gives about 16 mK.
+     - major
+     - The net charge error of rising and falling DAC edges is to be measured in an int1 transient with the bridge at several mu and each temperature, and added to the model as a per-transition error.
+     - Not built yet (pending ``model_dac_edge_charge``). The ends and modulator benches print the peak virtual-ground swing.
+   * - S4
+     - The CLK duty cycle had no tolerance. With 51 %, a raw offset of 5 mV leaves 100 uV.
+     - major
+     - DUTY_FIX
+     - DUTY_COVER
