@@ -114,13 +114,35 @@ def replica_differences(path):
     return last["a_high"] - last["b_high"], last["a_low"] - last["b_low"]
 
 
+def virtual_ground_swing(time, clock, difference, threshold, clocks):
+    """Peak of V(A) - V(B) over the last clocks, and its largest settled value.
+
+    The settled value is sampled a quarter period after each falling clock
+    edge, away from the DAC edge after CLK rises and the chopper edges at both
+    clock edges. Both are returned in mV.
+    """
+    edges = falling_edges(time, clock, threshold)
+    if len(edges) < clocks + 1:
+        raise MeasurementError(f"{len(edges)} falling clock edges, the swing needs {clocks + 1}")
+    period = float(np.median(np.diff(edges)))
+    start = edges[-clocks] - period / 2
+    stop = edges[-1] + period / 4
+    if stop > time[-1]:
+        raise MeasurementError("the run ends before the swing window does")
+    inside = (time >= start) & (time <= stop)
+    peak = float(np.max(np.abs(difference[inside])))
+    samples = np.interp(edges[-clocks:] + period / 4, time, difference)
+    settled = float(np.max(np.abs(samples)))
+    return 1e3 * peak, 1e3 * settled
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
 def bitstream_figures(directory, vdd, clocks, taps):
     """Figures of a converter run: average, ideal, error."""
-    waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs"])
+    waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs", "a", "b"])
     edges, bits = sample_bits(waves["time"], waves["clk"], waves["bs"], vdd / 2)
     print(f"{len(bits)} bits sampled on CLK falling", flush=True)
     if len(bits) < clocks:
@@ -128,8 +150,11 @@ def bitstream_figures(directory, vdd, clocks, taps):
     average = sinc2_average(bits[len(bits) - clocks:], taps)
     high, low = replica_differences(os.path.join(directory, "replica.dat"))
     ideal = ideal_average(high, low)
+    peak, settled = virtual_ground_swing(
+        waves["time"], waves["clk"], waves["a"] - waves["b"], vdd / 2, clocks)
     return {"average": average, "ideal": ideal, "error": abs(average - ideal),
-            "plain_average": float(np.mean(bits[len(bits) - clocks:]))}
+            "plain_average": float(np.mean(bits[len(bits) - clocks:])),
+            "vg_peak_mv": peak, "vg_settled_mv": settled}
 
 
 def main(clocks=400, taps=200):
@@ -143,7 +168,7 @@ def main(clocks=400, taps=200):
     except MeasurementError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
-    for name in ("average", "ideal", "error", "plain_average"):
+    for name in ("average", "ideal", "error", "plain_average", "vg_peak_mv", "vg_settled_mv"):
         report(name, figures[name])
     return 0
 

@@ -12,19 +12,21 @@ SORBIT readout at the ends of the bitstream range
 .csparam clocks={clocks}
 
 * trim resistors that move the bridge ratio to mu: each adds Rdac / (2 |mu - 1/2|)
-* of conductance to one side, with a w = 1 xhigh_po body of about 2119 ohm/um
-.param rtrim={100k / abs(mu - 0.5)}
+* of conductance to one side, with a w = 1 xhigh_po body of about 2119 ohm/um.
+* The pair on the unused side stays at about 10 Mohm, which the replicas include.
+.param target={mu}
+.param rtrim={100k / abs(target - 0.5)}
 .param ltrim={(rtrim - 160) / 2119 + 0.06}
+.param lfar=4700
+.param ldown={target > 0.5 ? ltrim : lfar}
+.param lup={target > 0.5 ? lfar : ltrim}
 
 .subckt bench_bridge VDD VSS ENB D DB A B
 xbridge VDD VSS ENB D DB A B bridge
-.if (mu > 0.5)
-xtrim_a A VSS VSS sky130_fd_pr__res_xhigh_po w=1 l={ltrim}
-xtrim_b VDD B VSS sky130_fd_pr__res_xhigh_po w=1 l={ltrim}
-.else
-xtrim_a VDD A VSS sky130_fd_pr__res_xhigh_po w=1 l={ltrim}
-xtrim_b B VSS VSS sky130_fd_pr__res_xhigh_po w=1 l={ltrim}
-.endif
+xtrim_a_down A VSS VSS sky130_fd_pr__res_xhigh_po w=1 l={ldown}
+xtrim_b_up VDD B VSS sky130_fd_pr__res_xhigh_po w=1 l={ldown}
+xtrim_a_up VDD A VSS sky130_fd_pr__res_xhigh_po w=1 l={lup}
+xtrim_b_down B VSS VSS sky130_fd_pr__res_xhigh_po w=1 l={lup}
 .ends bench_bridge
 
 * supply
@@ -58,6 +60,11 @@ vbh bh 0 {vdd/2}
 val al 0 {vdd/2}
 vbl bl 0 {vdd/2}
 
+* Loosen the charge tolerance tenfold (0.1 pC against 18 pC of DAC charge a
+* clock), which halves the time steps at the edges. Gear integration is faster
+* still, but it keeps the kit flip-flops from capturing for tens of clocks.
+.option chgtol=1e-13
+
 .control
 set num_threads=1
 save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(a) v(b)
@@ -80,17 +87,7 @@ end
 * run the readout
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
-wrdata bitstream.dat v(clk) v(bs)
+wrdata bitstream.dat v(clk) v(bs) v(a) v(b)
 wrdata replica.dat i(vah) i(vbh) i(val) i(vbl)
-
-* virtual-ground swing over the last 400 clocks
-let tfrom = tstop - 400 * tclock
-meas tran vg_max max v(a,b) from=$&tfrom to=$&tstop
-meas tran vg_min min v(a,b) from=$&tfrom to=$&tstop
-let vg_peak_mv = 1000 * abs(vg_max)
-if abs(vg_min) > abs(vg_max)
-  let vg_peak_mv = 1000 * abs(vg_min)
-end
-echo "vg_peak_mv = $&vg_peak_mv"
 .endc
 .end

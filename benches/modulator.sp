@@ -35,6 +35,11 @@ vbh bh 0 {vdd/2}
 val al 0 {vdd/2}
 vbl bl 0 {vdd/2}
 
+* Loosen the charge tolerance tenfold (0.1 pC against 18 pC of DAC charge a
+* clock), which halves the time steps at the edges. Gear integration is faster
+* still, but it keeps the kit flip-flops from capturing for tens of clocks.
+.option chgtol=1e-13
+
 .control
 set num_threads=1
 save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(xdut.a) v(xdut.b)
@@ -57,17 +62,7 @@ end
 * run the converter
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
-wrdata bitstream.dat v(clk) v(bs)
+wrdata bitstream.dat v(clk) v(bs) v(xdut.a) v(xdut.b)
 wrdata replica.dat i(vah) i(vbh) i(val) i(vbl)
-
-* virtual-ground swing over the last 400 clocks
-let tfrom = tstop - 400 * tclock
-meas tran vg_max max v(xdut.a,xdut.b) from=$&tfrom to=$&tstop
-meas tran vg_min min v(xdut.a,xdut.b) from=$&tfrom to=$&tstop
-let vg_peak_mv = 1000 * abs(vg_max)
-if abs(vg_min) > abs(vg_max)
-  let vg_peak_mv = 1000 * abs(vg_min)
-end
-echo "vg_peak_mv = $&vg_peak_mv"
 .endc
 .end

@@ -31,6 +31,11 @@ xdut vdd 0 clk en bs sorbit
 * decimator input as load
 cdecimator bs 0 5f
 
+* Loosen the charge tolerance tenfold (0.1 pC against 18 pC of DAC charge a
+* clock), which halves the time steps at the edges. Gear integration is faster
+* still, but it keeps the kit flip-flops from capturing for tens of clocks.
+.option chgtol=1e-13
+
 .control
 set num_threads=1
 save v(en) v(bs)

@@ -61,7 +61,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l29 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 820 200 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 230 0 0 {name=l31 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 820 170 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MNR2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MNR2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l33 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 1220 200 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 170 0 0 {name=l35 sig_type=std_logic lab=VBNAB}
@@ -78,7 +78,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l41 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 400 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 370 0 0 {name=l43 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 20 430 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPR2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPR2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=l45 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 420 400 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 430 0 0 {name=l47 sig_type=std_logic lab=VBPAB}
@@ -175,50 +175,50 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l109 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 1220 1800 0 0 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1830 0 0 {name=l111 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1220 1770 0 0 {name=l112 sig_type=std_logic lab=VDD}
-T {output chopper at the folding nodes} 0 2110 0 0 0.4 0.4 {}
+T {output chopper at the PMOS cascode drains} 0 2110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MSF1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 2200 0 0 {name=l113 sig_type=std_logic lab=PH1B}
 C {lab_pin.sym} 20 2200 0 0 {name=l114 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2230 0 0 {name=l115 sig_type=std_logic lab=SC1}
-C {lab_pin.sym} 20 2170 0 0 {name=l116 sig_type=std_logic lab=FA}
+C {lab_pin.sym} 20 2230 0 0 {name=l115 sig_type=std_logic lab=DP1}
+C {lab_pin.sym} 20 2170 0 0 {name=l116 sig_type=std_logic lab=X1}
 T {2/0.35 lvt: carries the 2 uA branch} 40 2240 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2200 0 0 {name=MSF2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 2200 0 0 {name=l117 sig_type=std_logic lab=PH1B}
 C {lab_pin.sym} 420 2200 0 0 {name=l118 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 2230 0 0 {name=l119 sig_type=std_logic lab=SC2}
-C {lab_pin.sym} 420 2170 0 0 {name=l120 sig_type=std_logic lab=FB}
+C {lab_pin.sym} 420 2230 0 0 {name=l119 sig_type=std_logic lab=DP2}
+C {lab_pin.sym} 420 2170 0 0 {name=l120 sig_type=std_logic lab=X2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2200 0 0 {name=MSF3 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 2200 0 0 {name=l121 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 820 2200 0 0 {name=l122 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 2230 0 0 {name=l123 sig_type=std_logic lab=SC2}
-C {lab_pin.sym} 820 2170 0 0 {name=l124 sig_type=std_logic lab=FA}
+C {lab_pin.sym} 820 2230 0 0 {name=l123 sig_type=std_logic lab=DP1}
+C {lab_pin.sym} 820 2170 0 0 {name=l124 sig_type=std_logic lab=X2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=MSF4 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 2200 0 0 {name=l125 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 1220 2200 0 0 {name=l126 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 2230 0 0 {name=l127 sig_type=std_logic lab=SC1}
-C {lab_pin.sym} 1220 2170 0 0 {name=l128 sig_type=std_logic lab=FB}
-T {output chopper at the sinks} 0 2510 0 0 0.4 0.4 {}
+C {lab_pin.sym} 1220 2230 0 0 {name=l127 sig_type=std_logic lab=DP2}
+C {lab_pin.sym} 1220 2170 0 0 {name=l128 sig_type=std_logic lab=X1}
+T {output chopper at the NMOS cascode drains} 0 2510 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MSN1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 2600 0 0 {name=l129 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 20 2600 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2570 0 0 {name=l131 sig_type=std_logic lab=SN1}
-C {lab_pin.sym} 20 2630 0 0 {name=l132 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 20 2570 0 0 {name=l131 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 20 2630 0 0 {name=l132 sig_type=std_logic lab=Y1}
 T {2/0.15: carries the 2 uA branch} 40 2640 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2600 0 0 {name=MSN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 2600 0 0 {name=l133 sig_type=std_logic lab=PH1}
 C {lab_pin.sym} 420 2600 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2570 0 0 {name=l135 sig_type=std_logic lab=SN2}
-C {lab_pin.sym} 420 2630 0 0 {name=l136 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 420 2570 0 0 {name=l135 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 420 2630 0 0 {name=l136 sig_type=std_logic lab=Y2}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2600 0 0 {name=MSN3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 2600 0 0 {name=l137 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 820 2600 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2570 0 0 {name=l139 sig_type=std_logic lab=SN2}
-C {lab_pin.sym} 820 2630 0 0 {name=l140 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 820 2570 0 0 {name=l139 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 820 2630 0 0 {name=l140 sig_type=std_logic lab=Y2}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MSN4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 2600 0 0 {name=l141 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 1220 2600 0 0 {name=l142 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 2570 0 0 {name=l143 sig_type=std_logic lab=SN1}
-C {lab_pin.sym} 1220 2630 0 0 {name=l144 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1220 2570 0 0 {name=l143 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 1220 2630 0 0 {name=l144 sig_type=std_logic lab=Y1}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 2600 0 0 {name=MNA L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 2600 0 0 {name=l145 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1620 2600 0 0 {name=l146 sig_type=std_logic lab=VSS}
@@ -234,26 +234,26 @@ T {output branch OUTP} 0 3110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MPC1 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 3200 0 0 {name=l153 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 3200 0 0 {name=l154 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3230 0 0 {name=l155 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 20 3170 0 0 {name=l156 sig_type=std_logic lab=SC1}
+C {lab_pin.sym} 20 3230 0 0 {name=l155 sig_type=std_logic lab=DP1}
+C {lab_pin.sym} 20 3170 0 0 {name=l156 sig_type=std_logic lab=FA}
 T {8/1 lvt cascode} 40 3240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3200 0 0 {name=MABP1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3200 0 0 {name=MABP1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 3200 0 0 {name=l157 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 420 3200 0 0 {name=l158 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 3230 0 0 {name=l159 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 420 3170 0 0 {name=l160 sig_type=std_logic lab=X1}
-T {2/0.5 lvt: class-AB control} 440 3240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3200 0 0 {name=MABN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {4/1 lvt: class-AB control, area for matching} 440 3240 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3200 0 0 {name=MABN1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 3200 0 0 {name=l161 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 820 3200 0 0 {name=l162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 3170 0 0 {name=l163 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 820 3230 0 0 {name=l164 sig_type=std_logic lab=Y1}
-T {1/0.5 lvt: class-AB control} 840 3240 0 0 0 0.2 0.2 {}
+T {2/1 lvt: class-AB control, area for matching} 840 3240 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3200 0 0 {name=MNC1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 3200 0 0 {name=l165 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 3200 0 0 {name=l166 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 3170 0 0 {name=l167 sig_type=std_logic lab=Y1}
-C {lab_pin.sym} 1220 3230 0 0 {name=l168 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 1220 3170 0 0 {name=l167 sig_type=std_logic lab=DN1}
+C {lab_pin.sym} 1220 3230 0 0 {name=l168 sig_type=std_logic lab=NA}
 T {2/1 cascode} 1240 3240 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3200 0 0 {name=MOP1 L=1 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 3200 0 0 {name=l169 sig_type=std_logic lab=X1}
@@ -288,14 +288,14 @@ T {output branch OUTN} 0 3710 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3800 0 0 {name=MPC2 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 3800 0 0 {name=l187 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 3800 0 0 {name=l188 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 3830 0 0 {name=l189 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 20 3770 0 0 {name=l190 sig_type=std_logic lab=SC2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3800 0 0 {name=MABP2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3830 0 0 {name=l189 sig_type=std_logic lab=DP2}
+C {lab_pin.sym} 20 3770 0 0 {name=l190 sig_type=std_logic lab=FB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3800 0 0 {name=MABP2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 3800 0 0 {name=l191 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 420 3800 0 0 {name=l192 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 3830 0 0 {name=l193 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 420 3770 0 0 {name=l194 sig_type=std_logic lab=X2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3800 0 0 {name=MABN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3800 0 0 {name=MABN2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 3800 0 0 {name=l195 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 820 3800 0 0 {name=l196 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 3770 0 0 {name=l197 sig_type=std_logic lab=X2}
@@ -303,8 +303,8 @@ C {lab_pin.sym} 820 3830 0 0 {name=l198 sig_type=std_logic lab=Y2}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3800 0 0 {name=MNC2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 3800 0 0 {name=l199 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 3800 0 0 {name=l200 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 3770 0 0 {name=l201 sig_type=std_logic lab=Y2}
-C {lab_pin.sym} 1220 3830 0 0 {name=l202 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 1220 3770 0 0 {name=l201 sig_type=std_logic lab=DN2}
+C {lab_pin.sym} 1220 3830 0 0 {name=l202 sig_type=std_logic lab=NB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3800 0 0 {name=MOP2 L=1 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 3800 0 0 {name=l203 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1620 3800 0 0 {name=l204 sig_type=std_logic lab=VDD}

@@ -154,7 +154,7 @@ def test_whole_run_gives_average_ideal_and_error(tmp_path):
     time, clock, stream = clocked_stream(bits, points=20)
     with open(tmp_path / "bitstream.dat", "w") as handle:
         for t, c, s in zip(time, clock, stream):
-            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e}\n")
+            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9\n")
     high, low = differences(150e3, 140e3, 200e3)
     with open(tmp_path / "replica.dat", "w") as handle:
         for t in (0.0, 1e-6):
@@ -169,6 +169,53 @@ def test_run_with_too_few_clocks_fails(tmp_path):
     time, clock, stream = clocked_stream([1, 0] * 100, points=20)
     with open(tmp_path / "bitstream.dat", "w") as handle:
         for t, c, s in zip(time, clock, stream):
-            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e}\n")
+            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9\n")
     with pytest.raises(MeasurementError):
         bitstream.bitstream_figures(str(tmp_path), 1.8, 400, 200)
+
+
+# virtual-ground swing
+
+def swing_wave(clocks, spike, settled, period=2e-6, points=200):
+    """A-B with a spike just after each rising edge and a flat settled level."""
+    time = np.arange(clocks * points + 1) * period / points
+    phase = (time % period) / period
+    clock = np.where(phase < 0.5, 1.8, 0.0)
+    difference = np.where(phase < 0.02, spike, settled)
+    return time, clock, difference
+
+
+def test_swing_reads_the_spike_and_the_settled_level():
+    time, clock, difference = swing_wave(12, 0.1, 0.003)
+    peak, settled = bitstream.virtual_ground_swing(time, clock, difference, 0.9, 10)
+    assert peak == pytest.approx(100.0)
+    assert settled == pytest.approx(3.0)
+
+
+def test_swing_takes_the_magnitude_of_either_sign():
+    time, clock, difference = swing_wave(12, -0.05, -0.002)
+    peak, settled = bitstream.virtual_ground_swing(time, clock, difference, 0.9, 10)
+    assert peak == pytest.approx(50.0)
+    assert settled == pytest.approx(2.0)
+
+
+def test_swing_picks_the_worst_settled_clock_in_either_order():
+    for worst in (3, 8):
+        time, clock, difference = swing_wave(12, 0.01, 0.001)
+        late = (time > worst * 2e-6 + 1.2e-6) & (time < worst * 2e-6 + 1.8e-6)
+        difference = np.where(late, 0.004, difference)
+        _, settled = bitstream.virtual_ground_swing(time, clock, difference, 0.9, 10)
+        assert settled == pytest.approx(4.0)
+
+
+def test_swing_ignores_clocks_before_the_window():
+    time, clock, difference = swing_wave(12, 0.01, 0.001)
+    difference = np.where(time < 1.5e-6, 0.5, difference)
+    peak, _ = bitstream.virtual_ground_swing(time, clock, difference, 0.9, 10)
+    assert peak == pytest.approx(10.0)
+
+
+def test_swing_of_a_short_run_fails():
+    time, clock, difference = swing_wave(5, 0.01, 0.001)
+    with pytest.raises(MeasurementError):
+        bitstream.virtual_ground_swing(time, clock, difference, 0.9, 10)

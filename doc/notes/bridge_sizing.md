@@ -1,12 +1,12 @@
 # Bridge and DAC sizing
 
-The bridge is built from one resistor unit of about R0/5 = 29 kohm, so that every arm can be interdigitated with its partner and the DAC ratio is exact including the resistor heads.
+Each arm is one resistor body. The layout is meant to split every arm into units of about R0/5 = 29 kohm (5 for Rp and Rn, 7 for Rdac), interdigitated with its partner, so that the DAC ratio is exact including the heads. The schematic draws each arm as a single body of the same total length, because every xhigh_po instance carries a behavioural body that costs about as much simulation time as five transistors, and 24 units per bridge (72 with the two replica bridges of the converter benches) doubled the time of a converter run. The single body has 2 heads where the units have 10, which moves Rdac/Rn by less than 3e-4. That is a constant ratio error, which the replica bridges of the benches include.
 
-| Element | Device | Unit (W/L, um) | Units in series | Value at tt |
+| Element | Device | W/L (um) | Units in the layout | Value at tt |
 |---|---|---|---|---|
-| Rp (VDDB-A, B-VSS) | res_generic_po | 1 / 571.5 | 5 | 145.0 k at 20 C, 145.9 k at 27 C |
-| Rn (A-VSS, VDDB-B) | res_xhigh_po | 1.41 / 19.6 | 5 | 144.96 k |
-| Rdac (A-SWA, B-SWB) | res_xhigh_po | 1.41 / 19.6 | 7 | 202.86 k (1.3995 Rn) |
+| Rp (VDDB-A, B-VSS) | res_generic_po | 1 / 2857.5 | 5 | 145.0 k at 20 C, 145.9 k at 27 C |
+| Rn (A-VSS, VDDB-B) | res_xhigh_po | 1.41 / 98 | 5 | 144.96 k |
+| Rdac (A-SWA, B-SWB) | res_xhigh_po | 1.41 / 137.2 | 7 | 202.86 k (1.3995 Rn) |
 | DAC switch, PMOS | pfet_01v8 | 120 / 0.18, nf 12 | | 36 ohm |
 | DAC switch, NMOS | nfet_01v8 | 30 / 0.15, nf 6 | | 30 ohm |
 | Enable header | pfet_01v8 | 160 / 0.18, nf 16 | | 0.45 mV drop at 17 uA |
@@ -17,7 +17,7 @@ The PMOS switch resistance in the kit model is dominated by its series resistanc
 
 ## Results
 
-Simulated in /tmp with the schematic netlist, A and B held at VDD/2 by ideal sources, D static. Resistances are taken from the voltage across each element and the current in its first resistor. Switch resistances are the drain-source voltage over the drain current of the conducting device. The ideal average mu is obtained from charge balance of the differential node current in the two DAC states, so it includes the switches and the header. The formula column is 1/2 + (Rdac/2)(1/Rn - 1/Rp) with the bare resistors.
+These figures were taken with the arms drawn as units, before the arms became single bodies. Simulated in /tmp with the schematic netlist, A and B held at VDD/2 by ideal sources, D static. Resistances are taken from the voltage across each element and the current in its first resistor. Switch resistances are the drain-source voltage over the drain current of the conducting device. The ideal average mu is obtained from charge balance of the differential node current in the two DAC states, so it includes the switches and the header. The formula column is 1/2 + (Rdac/2)(1/Rn - 1/Rp) with the bare resistors.
 
 | Corner | T (C) | Rp (k) | Rn (k) | Rdac (k) | PMOS sw (ohm) | NMOS sw (ohm) | mu | mu formula |
 |---|---|---|---|---|---|---|---|---|

@@ -1,21 +1,55 @@
 # Clock generation
 
-The clock generator is built from sky130_fd_sc_hd cells only. CLK enters through a clkbuf_2 and is inverted once by a clkinv_2. EN is taken into two dfrtp_1 flip-flops clocked by the buffered CLK, with EN also on their reset pins, so the enable is released synchronously on a CLK rising edge and removed at once when EN falls. ENA is the synchronised enable through a buf_2, and ENAB its complement through an inv_2 that also drives the bridge header gate.
+The clock generator is built from sky130_fd_sc_hd cells, with two kinds of kit devices for its delays: sky130_fd_pr__res_xhigh_po resistors and sky130_fd_pr__cap_mim_m3_1 capacitors. CLK enters through two inv_1 cells in series, the first giving the inverted clock and the second the buffered clock. EN is taken into two dfrtp_1 flip-flops clocked by the buffered CLK, with EN also on their reset pins, so the enable is released synchronously on a CLK rising edge and removed at once when EN falls. ENA is the Q output of the second flip-flop, and ENAB its complement through an inv_1 that also drives the bridge header gate.
 
-Two dlclkp_1 clock gates release the analog clocks, one on CLK and one on its complement. Each latches the enable while its own clock is low, so a gated clock can only start or stop on a whole pulse. CLKC is the gated CLK through a clkbuf_2. CLKR is the same gated clock through 58 clkdlybuf4s50_1 cells and a clkbuf_2.
+Two dlclkp_1 clock gates release the analog clocks, one on CLK and one on its complement. Each latches the enable while its own clock is low, so a gated clock can only start or stop on a whole pulse. The gate on CLK drives CLKC directly.
 
-PH1 and PH2 come from a cross-coupled pair of nor2_1 gates. Each phase may rise only after the other phase, taken at its buffered output and delayed by 12 clkdlybuf4s50_1 cells, has fallen, so the gap holds at the outputs that drive the choppers. PH1 and PH2 are driven by buf_4 and PH1B and PH2B by inv_4 from the same internal node. With ENA low both gates hold their outputs low, so PH1, PH2, CLKC and CLKR are low and PH1B and PH2B are high.
+CLKR is CLKC through an RC low-pass and a buf_1. CLKC drives a 161 kohm xhigh_po (1 um by 76 um) into a 206 fF MIM capacitor (10 um by 10 um) to VSS, so the time constant is 33 ns and the buf_1 switches about 22 ns after CLK rises at tt. The first stage of buf_1 is small (0.52 um NMOS, 0.79 um PMOS), which keeps the crowbar current during the slow RC edge low. ngspice drops the temperature coefficient of xhigh_po (about -2.5e-3/K), so every simulated RC delay below is too long by roughly 15 % at 85 C and too short by roughly 16 % at -40 C. Note that this moves the fast_hot CLKR delay from 16.3 ns to about 14 ns on silicon, which still clears the 12 ns that the comparator and its SR latch need.
+
+PH1B and PH2B come from a cross-coupled pair of nand2_1 gates. PH1B is the NAND of CLKC and a delayed copy of PH2B, and PH2B the NAND of the gated inverted clock and a delayed copy of PH1B. Each delayed copy is the complement through a 36 kohm xhigh_po (1 um by 17 um) into a 102 fF MIM capacitor (7 um by 7 um), a time constant of 3.7 ns. A phase can therefore begin only once the other phase's complement has been high for the RC delay. PH1 and PH2 are driven by inv_2 cells from PH1B and PH2B. About half of each gap comes from the RC and half from the nand2_1 edge into the 0.2 pF of chopper gates. With ENA low both gates hold their outputs low, so PH1, PH2, CLKC and CLKR are low and PH1B and PH2B are high.
+
+Because PH1 and PH2 are driven from their complements, each lags its complement by one inv_2 delay (0.7 ns to 3.9 ns over the corners below). The PMOS chopper switches of a phase therefore turn off and on before its NMOS switches. The break-before-make column in the results is measured from the later of the two turn-off edges of one phase to the earlier of the two turn-on edges of the other.
+
+| Instance | Cell or device | Transistors |
+|---|---|---|
+| XCKINV, XCKIN, XENAB | inv_1 | 3 x 2 |
+| XSYNC1, XSYNC2 | dfrtp_1 | 2 x 28 |
+| XGATE1, XGATE2 | dlclkp_1 | 2 x 20 |
+| XNAND1, XNAND2 | nand2_1 | 2 x 4 |
+| XPH1, XPH2 | inv_2 | 2 x 4 |
+| XCLKR | buf_1 | 4 |
+| RDLY, RGAP1, RGAP2 | res_xhigh_po | |
+| CDLY, CGAP1, CGAP2 | cap_mim_m3_1 | |
+| Total | | 122 |
+
+The previous clock generator used 82 clkdlybuf4s50_1 cells for the CLKR delay and the gaps and had 833 transistors.
 
 ## Results
 
-Transient of the schematic netlist in /tmp, 24 us, CLK of 500 kHz from an ideal pulse source with 2 ns edges behind 500 ohm, EN behind 500 ohm with 2 ns edges. EN rises at 5.37 us (CLK low), falls at 13.3 us (CLK low) and rises again at 16.71 us (CLK high). Loads are 0.2 pF on each of PH1, PH1B, PH2 and PH2B, 50 fF on CLKC, the clock pin of a dfxtp_1 on CLKR, 10 fF on ENA and 0.3 pF on ENAB. Times are taken at VDD/2 from the written waveform, whose time step is at most 2 ns, so edge times carry an interpolation error of a few hundred picoseconds.
+Transient of the schematic netlist at 24 us, CLK of 500 kHz from an ideal pulse source with 2 ns edges behind 500 ohm, EN behind 500 ohm with 2 ns edges. Loads are 0.2 pF on each of PH1, PH1B, PH2 and PH2B, 50 fF on CLKC, the clock pin of a dfxtp_1 on CLKR, 10 fF on ENA and 0.3 pF on ENAB. Two EN sequences were run at every corner.
 
-| Corner | Gap PH1 fall to PH2 rise (ns) | Gap PH2 fall to PH1 rise (ns) | CLKC after CLK (ns) | CLKR after CLK (ns) | PHx to PHxB skew (ps) | Power (uW) |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 4.61 | 4.89 | 0.57 | 20.8 | -130 to 228 | 1.56 |
-| slow_cold, 1.62 V, -40 C | 8.41 | 8.36 | 0.82 | 37.2 to 38.6 | -370 to 521 | 1.21 |
-| fast_hot, 1.98 V, 85 C | 3.78 | 3.87 | 0.41 | 15.7 to 17.1 | -126 to 230 | 2.07 |
+| Run | EN rises (us) | EN falls (us) | EN rises again (us) |
+|---|---|---|---|
+| a | 5.37 (CLK low) | 13.3 (CLK low) | 16.71 (CLK high) |
+| b | 0.37 (CLK high) | 12.4 (CLK high) | 15.03 (CLK low) |
 
-At every corner PH1 and PH2 were never both above 10 % of VDD, and every pulse of PH1, PH2, CLKC and CLKR after either EN edge was a full pulse (at least 991 ns wide). ENA rose on the second CLK rising edge after EN and fell with EN. The power includes charging the 0.8 pF of phase loads, which alone accounts for about 1.3 uW at 1.8 V.
+Times are taken at VDD/2 from the written waveform, whose time step is at most 2 ns, so edge times carry an interpolation error of a few hundred picoseconds. Power is the average supply current over 6 us to 12 us of run b, where the clocks run throughout, and includes charging the 0.8 pF of phase loads (1.3 uW at 1.8 V). The crossing corners use the slow_cold and fast_hot model libraries with the other supply.
 
-EN falling while CLK is high was not simulated.
+| Corner | Gap PH1 fall to PH2 rise (ns) | Gap PH2 fall to PH1 rise (ns) | Break before make (ns) | CLKC after CLK (ns) | CLKR after CLK (ns) | PHx lag behind PHxB (ns) | Power (uW) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 7.28 | 7.37 | 5.29 | 0.80 | 22.6 | 1.02 to 2.08 | 2.31 |
+| slow_cold, 1.62 V, -40 C | 11.48 | 11.39 | 7.46 | 1.37 | 31.7 | 2.04 to 3.93 | 1.86 |
+| fast_hot, 1.98 V, 85 C | 5.10 | 5.06 | 3.68 | 0.66 | 16.3 | 0.68 to 1.38 | 3.48 |
+| ss, 1.98 V, -40 C | 8.50 | 8.49 | 6.14 | 0.83 | 27.0 | 0.96 to 2.35 | 2.83 |
+| ff, 1.62 V, 85 C | 6.32 | 6.26 | 4.36 | 0.83 | 18.4 | 1.10 to 1.90 | 1.89 |
+
+At every corner and in both runs PH1 and PH2 were never both above 10 % of VDD, and every pulse of PH1, PH2, CLKC and CLKR, and every low pulse of PH1B and PH2B, was a full pulse (at least 987 ns wide). ENA rose on the second CLK rising edge after each EN rise and fell within 2 ns of each EN fall. In run b the PH1, CLKC and CLKR pulses that were high when EN fell at 12.4 us ran to their normal end, and no PH2 pulse followed. CLKR fell between 20 ns (fast_hot) and 47 ns (slow_cold) after CLK fell.
+
+## Simulation cost
+
+A 20 us transient of clkgen alone at tt, with EN rising at 0.37 us and the bench above, was timed with the `rusage all` report of ngspice. Node transitions were counted in a separate 10 us run at tt that saved every node, as the VDD/2 crossings of the outputs and of every node inside clkgen over the two clocks from 6 us to 10 us.
+
+| Clock generator | Transistors | Circuit equations | Accepted time points | Transient analysis time (s) | Node transitions per clock |
+|---|---|---|---|---|---|
+| clkdlybuf4s50_1 delays | 833 | 4678 | 12561 | 256.1 | 726 |
+| RC delays | 122 | 793 | 10338 | 16.6 | 70.5 |
