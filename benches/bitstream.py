@@ -67,6 +67,20 @@ def sample_bits(time, clock, stream, threshold):
     return edges, (levels > threshold).astype(int)
 
 
+def check_dac_states(time, edges, bits, dac, dac_bar, threshold):
+    """Fail where D and DB agree, or where D differs from the bitstream bit."""
+    high = np.interp(edges, time, dac) > threshold
+    low = np.interp(edges, time, dac_bar) > threshold
+    same = np.nonzero(high == low)[0]
+    if len(same):
+        raise MeasurementError(
+            f"D and DB agree at {len(same)} sampling edges, first at {edges[same[0]]:.4g} s")
+    differ = np.nonzero(high != (np.asarray(bits) == 1))[0]
+    if len(differ):
+        raise MeasurementError(
+            f"D differs from BS at {len(differ)} sampling edges, first at {edges[differ[0]]:.4g} s")
+
+
 def sinc2_weights(n):
     """Taps of a sinc2 filter of n clocks: 1, 2, ..., n, ..., 2, 1 over 2n - 1 clocks."""
     if n < 1:
@@ -142,11 +156,12 @@ def report(name, value):
 
 def bitstream_figures(directory, vdd, clocks, taps):
     """Figures of a converter run: average, ideal, error."""
-    waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs", "a", "b"])
+    waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs", "a", "b", "d", "db"])
     edges, bits = sample_bits(waves["time"], waves["clk"], waves["bs"], vdd / 2)
     print(f"{len(bits)} bits sampled on CLK falling", flush=True)
     if len(bits) < clocks:
         raise MeasurementError(f"{len(bits)} bits sampled, the run must give {clocks}")
+    check_dac_states(waves["time"], edges[-clocks:], bits[-clocks:], waves["d"], waves["db"], vdd / 2)
     average = sinc2_average(bits[len(bits) - clocks:], taps)
     high, low = replica_differences(os.path.join(directory, "replica.dat"))
     ideal = ideal_average(high, low)

@@ -65,9 +65,14 @@ vbl bl 0 {vdd/2}
 * still, but it keeps the kit flip-flops from capturing for tens of clocks.
 .option chgtol=1e-13
 
+* The symmetric SR latch of the comparator has a metastable operating point,
+* where it stays until the loop's first decisions: give it a state, as a die's
+* mismatch does.
+.nodeset v(xreadout.xcomparator.q)={vdd} v(xreadout.xcomparator.qb)=0
+
 .control
 set num_threads=1
-save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(a) v(b)
+save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(a) v(b) v(d) v(db)
 
 * check the operating point
 op
@@ -87,7 +92,7 @@ end
 * run the readout
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
-wrdata bitstream.dat v(clk) v(bs) v(a) v(b)
+wrdata bitstream.dat v(clk) v(bs) v(a) v(b) v(d) v(db)
 wrdata replica.dat i(vah) i(vbh) i(val) i(vbl)
 .endc
 .end

@@ -40,9 +40,14 @@ vbl bl 0 {vdd/2}
 * still, but it keeps the kit flip-flops from capturing for tens of clocks.
 .option chgtol=1e-13
 
+* The symmetric SR latch of the comparator has a metastable operating point,
+* where it stays until the loop's first decisions: give it a state, as a die's
+* mismatch does.
+.nodeset v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0
+
 .control
 set num_threads=1
-save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(xdut.a) v(xdut.b)
+save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db)
 
 * check the operating point
 op
@@ -62,7 +67,7 @@ end
 * run the converter
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
-wrdata bitstream.dat v(clk) v(bs) v(xdut.a) v(xdut.b)
+wrdata bitstream.dat v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db)
 wrdata replica.dat i(vah) i(vbh) i(val) i(vbl)
 .endc
 .end

@@ -34,6 +34,11 @@ cdecimator bs 0 5f
 * still, but it keeps the kit flip-flops from capturing for tens of clocks.
 .option chgtol=1e-13
 
+* The symmetric SR latch of the comparator has a metastable operating point,
+* where it stays until the loop's first decisions: give it a state, as a die's
+* mismatch does.
+.nodeset v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0
+
 .control
 set num_threads=1
 save i(vsupply) v(vdd) v(bs) v(xdut.a)

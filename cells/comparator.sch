@@ -109,15 +109,12 @@ C {sky130_stdcells/nand2_1.sym} 1600 0 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPW
 C {lab_pin.sym} 1540 -20 0 0 {name=l60 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1540 20 0 0 {name=l61 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1660 0 0 0 {name=l62 sig_type=std_logic lab=QB}
-C {sky130_stdcells/dfxtp_1.sym} 1900 -200 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/dfxbp_1.sym} 1900 -200 0 0 {name=x3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1810 -210 0 0 {name=l63 sig_type=std_logic lab=CLKR}
 C {lab_pin.sym} 1810 -190 0 0 {name=l64 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1990 -210 0 0 {name=l65 sig_type=std_logic lab=DQ}
-T {retime on CLKR, one flip-flop per side for equal paths} 1840 -160 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfxtp_1.sym} 1900 0 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1810 -10 0 0 {name=l66 sig_type=std_logic lab=CLKR}
-C {lab_pin.sym} 1810 10 0 0 {name=l67 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1990 -10 0 0 {name=l68 sig_type=std_logic lab=DQB}
+C {lab_pin.sym} 1990 -190 0 0 {name=l68 sig_type=std_logic lab=DQB}
+T {retime on CLKR in one flip-flop: an undecided latch then still gives complementary D and DB} 1840 -160 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_4.sym} 2200 -200 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2160 -200 0 0 {name=l69 sig_type=std_logic lab=DQ}
 C {lab_pin.sym} 2240 -200 0 0 {name=l70 sig_type=std_logic lab=D}

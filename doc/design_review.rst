@@ -50,8 +50,8 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - R8
      - An output chopper at the high-impedance outputs is a switched-capacitor load that limits the gain to 60 to 65 dB.
      - minor
-     - The output choppers sit at low-impedance nodes inside the folded cascode.
-     - Not built yet: a transient gain measurement of int1 with the choppers running.
+     - The output choppers first sat at the folding nodes. To chop the cascodes as well (case S2), both output choppers were moved to the cascode drains, which are high-impedance nodes. The Miller capacitors load those nodes at the chopping frequency, and a scratch transient with the choppers running gave 84 dB of gain against 80 dB held still.
+     - Not built yet: a committed transient gain bench of int1 with the choppers running. The scratch figure above is not in CI.
    * - R9
      - The quantization line of the noise budget was 2 to 3 times low.
      - minor
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - S2
      - A chopper at the folding nodes leaves the NMOS current sinks of the output branches unchopped. 2 mV of threshold mismatch in 50 uS sinks over an input gm of 100 uS is 1 mV of offset, and their 1/f noise stays in band.
      - major
-     - int1_core has a second output chopper at the sources of the NMOS cascodes, driven by the same phases.
-     - The offset bench (30 mismatch samples at tt), with the choppers running.
+     - Both output choppers of int1_core sit at the cascode drains, so the PMOS sources, the NMOS sinks and both cascode pairs are inside the chopped path. With the first fix (a second chopper at the NMOS cascode sources) the PMOS cascodes stayed outside it, and the worst of 30 samples was 283 uV. After the move it is 14.2 uV.
+     - Row offset (offset bench, 30 mismatch samples at tt, choppers running).
    * - S3
      - The model's static transfer of int1 misses the transient after each DAC edge. Unequal settling of rising and falling edges at mu = 0.35 gives about 16 mK.
      - major
@@ -80,5 +80,5 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - S4
      - The CLK duty cycle had no tolerance. With 51 %, a raw offset of 5 mV leaves 100 uV.
      - major
-     - DUTY_FIX
-     - DUTY_COVER
+     - The chopping frequency stays at the sampling frequency, so the phases follow the halves of CLK. The port table sets a CLK duty cycle of 50 +- 0.3 %, which a flip-flop divider meets. The offset bench leaks up to 95 uV of residual per 1 % of duty error over 10 samples, from a raw offset of up to 4.7 mV.
+     - Project row offset_duty: the offset bench with 30 mismatch samples at duty cycles of 49.7 and 50.3 %. The model at both limits waits for the model.

@@ -30,7 +30,7 @@ RESULTS_TABLE
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| CLK | input | 500 kHz, duty cycle 50 % (see the note on duty cycle below) |
+| CLK | input | 500 kHz, duty cycle 50 +- 0.3 % (a flip-flop divider meets it), edges under 5 ns |
 | EN | input | high runs the converter, low removes every bias current and stops the analog clocks |
 | BS | output | bitstream, one bit for each CLK period, updated about 20 ns after CLK rises; sample it on CLK falling |
 
