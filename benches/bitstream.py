@@ -67,8 +67,9 @@ def sample_bits(time, clock, stream, threshold):
     return edges, (levels > threshold).astype(int)
 
 
-def check_dac_states(time, edges, bits, dac, dac_bar, threshold):
-    """Fail where D and DB agree, or where D differs from the bitstream bit."""
+def check_dac_states(time, edges, bits, dac, dac_bar, decision, threshold):
+    """Fail where D and DB agree, or D differs from the bitstream bit or from
+    the comparator's latched decision of the same clock."""
     high = np.interp(edges, time, dac) > threshold
     low = np.interp(edges, time, dac_bar) > threshold
     same = np.nonzero(high == low)[0]
@@ -79,6 +80,12 @@ def check_dac_states(time, edges, bits, dac, dac_bar, threshold):
     if len(differ):
         raise MeasurementError(
             f"D differs from BS at {len(differ)} sampling edges, first at {edges[differ[0]]:.4g} s")
+    latched = np.interp(edges, time, decision) > threshold
+    missed = np.nonzero(high != latched)[0]
+    if len(missed):
+        raise MeasurementError(
+            f"D differs from the latched decision at {len(missed)} sampling edges, "
+            f"first at {edges[missed[0]]:.4g} s")
 
 
 def sinc2_weights(n):
@@ -156,12 +163,13 @@ def report(name, value):
 
 def bitstream_figures(directory, vdd, clocks, taps):
     """Figures of a converter run: average, ideal, error."""
-    waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs", "a", "b", "d", "db"])
+    waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs", "a", "b", "d", "db", "decision"])
     edges, bits = sample_bits(waves["time"], waves["clk"], waves["bs"], vdd / 2)
     print(f"{len(bits)} bits sampled on CLK falling", flush=True)
     if len(bits) < clocks:
         raise MeasurementError(f"{len(bits)} bits sampled, the run must give {clocks}")
-    check_dac_states(waves["time"], edges[-clocks:], bits[-clocks:], waves["d"], waves["db"], vdd / 2)
+    check_dac_states(waves["time"], edges[-clocks:], bits[-clocks:],
+                     waves["d"], waves["db"], waves["decision"], vdd / 2)
     average = sinc2_average(bits[len(bits) - clocks:], taps)
     high, low = replica_differences(os.path.join(directory, "replica.dat"))
     ideal = ideal_average(high, low)

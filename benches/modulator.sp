@@ -35,10 +35,12 @@ vbh bh 0 {vdd/2}
 val al 0 {vdd/2}
 vbl bl 0 {vdd/2}
 
-* Loosen the charge tolerance tenfold (0.1 pC against 18 pC of DAC charge a
-* clock), which halves the time steps at the edges. Gear integration is faster
-* still, but it keeps the kit flip-flops from capturing for tens of clocks.
-.option chgtol=1e-13
+* Damp the trapezoidal rule slightly (xmu 0.45): undamped, its point-to-point
+* ringing after a long step across the internal CLKR edge flips the retiming
+* flip-flop's master latch. Gear integration keeps the kit flip-flops from
+* capturing for tens of clocks. The charge tolerance of 0.1 pC (against 18 pC
+* of DAC charge a clock) halves the time steps at the edges.
+.option chgtol=1e-13 xmu=0.45
 
 * The symmetric SR latch of the comparator has a metastable operating point,
 * where it stays until the loop's first decisions: give it a state, as a die's
@@ -47,7 +49,7 @@ vbl bl 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db)
+save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q)
 
 * check the operating point
 op
@@ -67,7 +69,7 @@ end
 * run the converter
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
-wrdata bitstream.dat v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db)
+wrdata bitstream.dat v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q)
 wrdata replica.dat i(vah) i(vbh) i(val) i(vbl)
 .endc
 .end

@@ -31,10 +31,12 @@ xdut vdd 0 clk en bs sorbit
 * decimator input as load
 cdecimator bs 0 5f
 
-* Loosen the charge tolerance tenfold (0.1 pC against 18 pC of DAC charge a
-* clock), which halves the time steps at the edges. Gear integration is faster
-* still, but it keeps the kit flip-flops from capturing for tens of clocks.
-.option chgtol=1e-13
+* Damp the trapezoidal rule slightly (xmu 0.45): undamped, its point-to-point
+* ringing after a long step across the internal CLKR edge flips the retiming
+* flip-flop's master latch. Gear integration keeps the kit flip-flops from
+* capturing for tens of clocks. The charge tolerance of 0.1 pC (against 18 pC
+* of DAC charge a clock) halves the time steps at the edges.
+.option chgtol=1e-13 xmu=0.45
 
 .control
 set num_threads=1

@@ -154,7 +154,7 @@ def test_whole_run_gives_average_ideal_and_error(tmp_path):
     time, clock, stream = clocked_stream(bits, points=20)
     with open(tmp_path / "bitstream.dat", "w") as handle:
         for t, c, s in zip(time, clock, stream):
-            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9 {t:.9e} {s:.6e} {t:.9e} {1.8 - s:.6e}\n")
+            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9 {t:.9e} {s:.6e} {t:.9e} {1.8 - s:.6e} {t:.9e} {s:.6e}\n")
     high, low = differences(150e3, 140e3, 200e3)
     with open(tmp_path / "replica.dat", "w") as handle:
         for t in (0.0, 1e-6):
@@ -169,7 +169,7 @@ def test_run_with_too_few_clocks_fails(tmp_path):
     time, clock, stream = clocked_stream([1, 0] * 100, points=20)
     with open(tmp_path / "bitstream.dat", "w") as handle:
         for t, c, s in zip(time, clock, stream):
-            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9 {t:.9e} {s:.6e} {t:.9e} {1.8 - s:.6e}\n")
+            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9 {t:.9e} {s:.6e} {t:.9e} {1.8 - s:.6e} {t:.9e} {s:.6e}\n")
     with pytest.raises(MeasurementError):
         bitstream.bitstream_figures(str(tmp_path), 1.8, 400, 200)
 
@@ -227,7 +227,7 @@ def test_complementary_dac_states_pass():
     bits = [1, 0, 0, 1, 1, 0]
     time, clock, stream = clocked_stream(bits)
     edges, sampled = bitstream.sample_bits(time, clock, stream, 0.9)
-    bitstream.check_dac_states(time, edges, sampled, stream, 1.8 - stream, 0.9)
+    bitstream.check_dac_states(time, edges, sampled, stream, 1.8 - stream, stream, 0.9)
 
 
 def test_dac_states_that_agree_fail():
@@ -236,7 +236,7 @@ def test_dac_states_that_agree_fail():
     edges, sampled = bitstream.sample_bits(time, clock, stream, 0.9)
     stuck = np.zeros_like(stream)
     with pytest.raises(MeasurementError):
-        bitstream.check_dac_states(time, edges, sampled, stuck, stuck, 0.9)
+        bitstream.check_dac_states(time, edges, sampled, stuck, stuck, stream, 0.9)
 
 
 def test_dac_that_differs_from_the_bitstream_fails():
@@ -244,4 +244,14 @@ def test_dac_that_differs_from_the_bitstream_fails():
     time, clock, stream = clocked_stream(bits)
     edges, sampled = bitstream.sample_bits(time, clock, stream, 0.9)
     with pytest.raises(MeasurementError):
-        bitstream.check_dac_states(time, edges, sampled, 1.8 - stream, stream, 0.9)
+        bitstream.check_dac_states(time, edges, sampled, 1.8 - stream, stream, 1.8 - stream, 0.9)
+
+
+def test_dac_that_misses_the_latched_decision_fails():
+    bits = [1, 0, 0, 1, 1, 0]
+    time, clock, stream = clocked_stream(bits)
+    edges, sampled = bitstream.sample_bits(time, clock, stream, 0.9)
+    decision = stream.copy()
+    decision[(time > 6e-6) & (time < 8e-6)] = 1.8 - decision[(time > 6e-6) & (time < 8e-6)]
+    with pytest.raises(MeasurementError):
+        bitstream.check_dac_states(time, edges, sampled, stream, 1.8 - stream, decision, 0.9)
