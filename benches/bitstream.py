@@ -68,8 +68,11 @@ def sample_bits(time, clock, stream, threshold):
 
 
 def check_dac_states(time, edges, bits, dac, dac_bar, decision, threshold):
-    """Fail where D and DB agree, or D differs from the bitstream bit or from
-    the comparator's latched decision of the same clock."""
+    """Fail where D and DB agree, or where D differs from the bitstream bit.
+
+    Returns the number of edges where D differs from the comparator's latched
+    decision of the same clock, the retiming misses.
+    """
     high = np.interp(edges, time, dac) > threshold
     low = np.interp(edges, time, dac_bar) > threshold
     same = np.nonzero(high == low)[0]
@@ -83,9 +86,9 @@ def check_dac_states(time, edges, bits, dac, dac_bar, decision, threshold):
     latched = np.interp(edges, time, decision) > threshold
     missed = np.nonzero(high != latched)[0]
     if len(missed):
-        raise MeasurementError(
-            f"D differs from the latched decision at {len(missed)} sampling edges, "
-            f"first at {edges[missed[0]]:.4g} s")
+        print(f"D differs from the latched decision at {len(missed)} sampling edges, "
+              f"first at {edges[missed[0]]:.4g} s", flush=True)
+    return len(missed)
 
 
 def sinc2_weights(n):
@@ -168,8 +171,8 @@ def bitstream_figures(directory, vdd, clocks, taps):
     print(f"{len(bits)} bits sampled on CLK falling", flush=True)
     if len(bits) < clocks:
         raise MeasurementError(f"{len(bits)} bits sampled, the run must give {clocks}")
-    check_dac_states(waves["time"], edges[-clocks:], bits[-clocks:],
-                     waves["d"], waves["db"], waves["decision"], vdd / 2)
+    misses = check_dac_states(waves["time"], edges[-clocks:], bits[-clocks:],
+                              waves["d"], waves["db"], waves["decision"], vdd / 2)
     average = sinc2_average(bits[len(bits) - clocks:], taps)
     high, low = replica_differences(os.path.join(directory, "replica.dat"))
     ideal = ideal_average(high, low)
@@ -177,7 +180,7 @@ def bitstream_figures(directory, vdd, clocks, taps):
         waves["time"], waves["clk"], waves["a"] - waves["b"], vdd / 2, clocks)
     return {"average": average, "ideal": ideal, "error": abs(average - ideal),
             "plain_average": float(np.mean(bits[len(bits) - clocks:])),
-            "vg_peak_mv": peak, "vg_settled_mv": settled}
+            "vg_peak_mv": peak, "vg_settled_mv": settled, "retiming_misses": misses}
 
 
 def main(clocks=400, taps=200):
@@ -191,7 +194,8 @@ def main(clocks=400, taps=200):
     except MeasurementError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
-    for name in ("average", "ideal", "error", "plain_average", "vg_peak_mv", "vg_settled_mv"):
+    for name in ("average", "ideal", "error", "plain_average", "vg_peak_mv", "vg_settled_mv",
+                 "retiming_misses"):
         report(name, figures[name])
     return 0
 

@@ -61,7 +61,7 @@ else
   quit 1
 end
 let vbridge = v(xdut.a)
-if abs(vbridge) > 2.5
+if abs(vbridge) gt 2.5
   echo "false operating point: A at $&vbridge V"
   quit 1
 end

@@ -55,7 +55,7 @@ else
   quit 1
 end
 let vbridge = v(xdut.a)
-if abs(vbridge) > 2.5
+if abs(vbridge) gt 2.5
   echo "false operating point: A at $&vbridge V"
   quit 1
 end
@@ -66,6 +66,8 @@ echo "disabled supply current: $&idle_na nA at the operating point"
 let tfrom = tenable + skip * tclock
 let tstop = tfrom + clocks * tclock
 tran 5n $&tstop 0 20n
+let tfrom = tenable + skip * tclock
+let tstop = tfrom + clocks * tclock
 meas tran supply_current avg i(vsupply) from=$&tfrom to=$&tstop
 meas tran supply_voltage avg v(vdd) from=$&tfrom to=$&tstop
 let power_uw = -1e6 * supply_current * supply_voltage

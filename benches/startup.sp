@@ -67,23 +67,23 @@ meas tran iref2_first find iref2 at=$&first_end
 meas tran core_second find core at=$&second_end
 meas tran iref1_second find iref1 at=$&second_end
 meas tran iref2_second find iref2 at=$&second_end
-if core_first < 1e-7
+if core_first lt 1e-7
   echo "bias did not start after the first enable"
   quit 1
 end
-if core_second < 1e-7
+if core_second lt 1e-7
   echo "bias did not start after the second enable"
   quit 1
 end
-let first = (time > tenable) * (time < tdisable)
-let second = (time > trestart) * (time < tend)
-let off_first = (abs(core - core_first) > 0.01 * core_first) + (abs(iref1 - iref1_first) > 0.01 * iref1_first) + (abs(iref2 - iref2_first) > 0.01 * iref2_first)
-let off_second = (abs(core - core_second) > 0.01 * core_second) + (abs(iref1 - iref1_second) > 0.01 * iref1_second) + (abs(iref2 - iref2_second) > 0.01 * iref2_second)
-let settle_first = 1e6 * (vecmax(first * (off_first > 0) * time) - tenable)
-let settle_second = 1e6 * (vecmax(second * (off_second > 0) * time) - trestart)
+let first = (time gt tenable) * (time lt tdisable)
+let second = (time gt trestart) * (time lt tend)
+let off_first = (abs(core - core_first) gt 0.01 * core_first) + (abs(iref1 - iref1_first) gt 0.01 * iref1_first) + (abs(iref2 - iref2_first) gt 0.01 * iref2_first)
+let off_second = (abs(core - core_second) gt 0.01 * core_second) + (abs(iref1 - iref1_second) gt 0.01 * iref1_second) + (abs(iref2 - iref2_second) gt 0.01 * iref2_second)
+let settle_first = 1e6 * (vecmax(first * (off_first gt 0) * time) - tenable)
+let settle_second = 1e6 * (vecmax(second * (off_second gt 0) * time) - trestart)
 echo "settle after the first enable: $&settle_first us, after the second: $&settle_second us"
 let settle_us = settle_first
-if settle_second > settle_first
+if settle_second gt settle_first
   let settle_us = settle_second
 end
 let iref1_ua = 1e6 * iref1_second

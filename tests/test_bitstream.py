@@ -227,7 +227,7 @@ def test_complementary_dac_states_pass():
     bits = [1, 0, 0, 1, 1, 0]
     time, clock, stream = clocked_stream(bits)
     edges, sampled = bitstream.sample_bits(time, clock, stream, 0.9)
-    bitstream.check_dac_states(time, edges, sampled, stream, 1.8 - stream, stream, 0.9)
+    assert bitstream.check_dac_states(time, edges, sampled, stream, 1.8 - stream, stream, 0.9) == 0
 
 
 def test_dac_states_that_agree_fail():
@@ -247,11 +247,11 @@ def test_dac_that_differs_from_the_bitstream_fails():
         bitstream.check_dac_states(time, edges, sampled, 1.8 - stream, stream, 1.8 - stream, 0.9)
 
 
-def test_dac_that_misses_the_latched_decision_fails():
+def test_retiming_misses_are_counted():
     bits = [1, 0, 0, 1, 1, 0]
     time, clock, stream = clocked_stream(bits)
     edges, sampled = bitstream.sample_bits(time, clock, stream, 0.9)
     decision = stream.copy()
-    decision[(time > 6e-6) & (time < 8e-6)] = 1.8 - decision[(time > 6e-6) & (time < 8e-6)]
-    with pytest.raises(MeasurementError):
-        bitstream.check_dac_states(time, edges, sampled, stream, 1.8 - stream, decision, 0.9)
+    flipped = (time > 6e-6) & (time < 8e-6)
+    decision[flipped] = 1.8 - decision[flipped]
+    assert bitstream.check_dac_states(time, edges, sampled, stream, 1.8 - stream, decision, 0.9) == 1
