@@ -38,9 +38,13 @@ icsp OUTPA xcore.cms dc 0 ac 0
 icsn OUTNA xcore.cms dc 0 ac 0
 icsh 0 xcore.cms dc 0 ac 0
 
-* next stages' inputs: 0.1 pF MIM for the int2 and comparator pairs
-xlp OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
-xln OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
+* next stages as load: int2, and the comparator's feedforward pair with its clock held low
+iref2 IREF2 VSS 2u
+xint2 VDD VSS OUTP OUTN Y2P Y2N IREF2 int2
+xcomparator VDD VSS Y2N Y2P OUTN OUTP VSS VSS D DB BS comparator
+cd D VSS 200f
+cdb DB VSS 200f
+cbs BS VSS 5f
 * estimated wire load
 cwp OUTP VSS 20f
 cwn OUTN VSS 20f

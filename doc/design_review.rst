@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - A single-stage int1 must steer its input pair by the whole DAC and bridge current (up to 10 uA a side), so the virtual grounds move 20 to 30 mV, differently in the two DAC states, and mu is off by 2e-3 to 6e-3.
      - blocking
      - int1 is two-stage: a folded-cascode first stage with the lvt pair, a class-AB output stage that carries the C1 current, and Miller capacitors, so the pair sees about Cc/C1 of the node current.
-     - The ends bench at mu = 0.15 and 0.85 (row function_corners), which prints vg_peak_mv. The model's int1 transfer at three temperatures waits for the model.
+     - The ends and modulator benches print vg_settled_mv, the largest A - B a quarter period after CLK falls, and vg_peak_mv, the peak including the DAC-edge transient (row function_corners and function_typical). At tt the settled swing is 1.7 mV, within 2 mV, and the peak is 128 mV for about 40 ns after each DAC edge (see S3). The model's int1 transfer at three temperatures waits for the model.
    * - R2
      - The readout-error row could not fail: within a corner only the resistors moved with temperature, and a first-order fit removes every constant.
      - major
@@ -25,8 +25,8 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - R3
      - With the SR latch driving the DAC, each edge lands after the comparator's input-dependent resolution time, about 9.5 mK after the fit.
      - major
-     - A kit flip-flop clocked about 20 ns after CLK rises retimes the decision, and matched drivers give D and DB.
-     - The comparator bench at slow_cold with inputs of 1, 10 and 300 mV of each sign (spread of the D crossing under 25 ps), run outside CI.
+     - A kit flip-flop (dfxbp_1) clocked about 20 ns after CLK rises retimes the decision, and its Q and Q_N drive D, DB and BS through equal drivers. A first cut with one flip-flop on each latch output gave D and DB equal in some clocks (doc/notes/comparator_retiming_split.md).
+     - A scratch comparator bench at slow_cold with inputs of 1, 10 and 300 mV of each sign: the D crossing moved by 0.1 ps (rising) and 0.4 ps (falling), while rising edges came 134 ps after falling ones, which the complementary DAC is relied on to cancel. It was run with the two-flip-flop cut and is not in CI. The bitstream post fails a run where D and DB agree or D differs from BS, and project row retiming counts the clocks where D differs from the latched decision.
    * - R4
      - The decimator sampled BS on the edge that launches it, so slow decisions were counted a clock late.
      - major
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - The model's static transfer of int1 misses the transient after each DAC edge. Unequal settling of rising and falling edges at mu = 0.35 gives about 16 mK.
      - major
      - The net charge error of rising and falling DAC edges is to be measured in an int1 transient with the bridge at several mu and each temperature, and added to the model as a per-transition error.
-     - Not built yet (pending ``model_dac_edge_charge``). The ends and modulator benches print the peak virtual-ground swing.
+     - The transient is measured: A - B swings to about -104 mV 20 ns after CLK rises and settles within about 60 ns, leaving 1 to 3 mV that decay over 400 ns (scratch 40-clock run at tt). The per-transition charge error in the model is not built yet (pending ``model_dac_edge_charge``). The ends and modulator benches print vg_peak_mv and vg_settled_mv.
    * - S4
      - The CLK duty cycle had no tolerance. With 51 %, a raw offset of 5 mV leaves 100 uV.
      - major
