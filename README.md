@@ -26,7 +26,24 @@ The converter is the bridge and the readout. Every analog block is a transistor-
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/sorbit.toml` at the locked corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The int1 phase margins come from `signoff sim ... int1_loop` with the bench loaded by int2 and the comparator, and the -40 C modulator run from `signoff sim ... modulator --corner tt --at temp=-40`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical: sinc2 average against the ideal average, whole converter | at most 0.01 | 0.0025 (27 C), 0.00002 (85 C), COLD_ERROR (-40 C) | | | met |
+| function_corners: readout at mu = 0.15 and 0.85 | at most 0.01 | 0.00079, 0.00045 | 0.00053, 0.00025 | 0.00056, 0.00005 | met |
+| offset: residual offset of int1, 30 mismatch samples | at most 50 uV | 14.2 uV worst | | | met |
+| offset_duty: the same at 49.7 and 50.3 % CLK duty cycle (project row) | at most 50 uV | 32.0 uV worst | | | met |
+| phase_margin_dm: int1 differential loop | at least 55 deg | 86.8 | 79.0 | 77.0 | met |
+| phase_margin_cm: int1 common-mode loop | at least 55 deg | 72.5 | 72.9 | 69.9 | met |
+| int2_phase_margin_cm: int2 common-mode loop | at least 45 deg | 81.8 | 84.4 | 78.6 | met |
+| startup: EN rising to every bias current within 1 % | at most 50 us | 4.4 | 8.2 | 4.4 | met |
+| power: supply power at 1.8 V and 27 C | at most 250 uW | 131.6 | 108.4 | 169.3 | met |
+| retiming: clocks where D differs from the latched decision (project row) | 0 of 400 | 13 | 75 | 90 | pending |
+| resolution, readout_error, range_low, range_high, agreement | | | | | pending: the model is not built yet |
+| decimator_bench, decimator_reset, decimator_flow rows | | | | | pending: the decimator is not built yet |
+
+The modulator bench also prints the virtual-ground swing. A - B settles to 1.7 mV at tt and slow_cold, and 1.6 to 2.3 mV at fast_hot, a quarter period after CLK falls. After each DAC edge it swings to about 100 to 130 mV for some 40 ns while int1's output stage takes up the new current. Outside the retiming misses, the converter holds the 2 mV of settled swing that int1 was designed for, except at fast_hot, where it reaches 2.3 mV. Where the retiming flip-flop misses a decision for several clocks, int1 is driven toward its rail (up to 282 mV of A - B at fast_hot), and in that run the loop recovered within two clocks of the flip-flop following again.
 
 ## Ports
 
@@ -49,7 +66,11 @@ You need xschem, ngspice and the SKY130 PDK under `PDK_ROOT`, which the machine 
 
 `make` prints the sinc2-weighted bitstream average over 400 clocks, the ideal average from the replica bridges and their difference (`error`). CI runs `.ci/run`, which installs what it uses, calls `make check` and prints `signoff/pending`.
 
-CI_NOTES
+### Notes on CI
+
+`signoff run` simulates the modulator bench at six points (tt at -40, 27 and 85 C for function_typical, and the three corners for agreement, which stays pending until the model exists) and the ends bench at six (two values of mu at three corners). One modulator run of 460 clocks took 13 minutes of CPU at tt and 27 C, 15 minutes at slow_cold and COLD_TIME at tt and -40 C, against the plan's 5 minutes, and it stands in `signoff/pending` as modulator_cpu_time. The whole sign-off run took 28 minutes on 8 cores (208 CPU minutes). The converter decks damp the trapezoidal rule (`xmu=0.45`) and use a charge tolerance of 0.1 pC. The reasons are in doc/notes/converter_sim_time.md and doc/notes/comparator_retiming_capture.md.
+
+With EN low, the converter still draws 19 uA at the operating point (power bench, tt). That is listed in `signoff/pending` as enable_off_current.
 
 ## Repository
 
