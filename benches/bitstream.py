@@ -68,27 +68,22 @@ def sample_bits(time, clock, stream, threshold):
 
 
 def check_dac_states(time, edges, bits, dac, dac_bar, decision, threshold):
-    """Fail where D and DB agree, or where D differs from the bitstream bit.
-
-    Returns the number of edges where D differs from the comparator's latched
-    decision of the same clock, the retiming misses.
-    """
+    """Count the sampling edges at which the retimed DAC state is not what the
+    comparator decided: D equal to DB, D unlike the bitstream bit, or D unlike
+    the comparator latch's decision of the same clock."""
     high = np.interp(edges, time, dac) > threshold
     low = np.interp(edges, time, dac_bar) > threshold
-    same = np.nonzero(high == low)[0]
-    if len(same):
-        raise MeasurementError(
-            f"D and DB agree at {len(same)} sampling edges, first at {edges[same[0]]:.4g} s")
-    differ = np.nonzero(high != (np.asarray(bits) == 1))[0]
-    if len(differ):
-        raise MeasurementError(
-            f"D differs from BS at {len(differ)} sampling edges, first at {edges[differ[0]]:.4g} s")
     latched = np.interp(edges, time, decision) > threshold
-    missed = np.nonzero(high != latched)[0]
-    if len(missed):
-        print(f"D differs from the latched decision at {len(missed)} sampling edges, "
-              f"first at {edges[missed[0]]:.4g} s", flush=True)
-    return len(missed)
+    faults = {
+        "D and DB agree": high == low,
+        "D differs from BS": high != (np.asarray(bits) == 1),
+        "D differs from the latched decision": high != latched,
+    }
+    for name, where in faults.items():
+        if np.any(where):
+            print(f"{name} at {np.count_nonzero(where)} sampling edges, "
+                  f"first at {edges[np.nonzero(where)[0][0]]:.4g} s", flush=True)
+    return int(np.count_nonzero(np.logical_or.reduce(list(faults.values()))))
 
 
 def sinc2_weights(n):

@@ -46,6 +46,7 @@ save v(en) v(bs)
 + @m.xdut.xreadout.xbias.xmo2.msky130_fd_pr__nfet_01v8[id]
 
 * start from every node at zero
+echo "operating point: none, the run starts from every node at 0 V (uic)"
 tran 5n $&tend 0 20n uic
 let core = abs(@m.xdut.xreadout.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])
 let iref1 = abs(@m.xdut.xreadout.xbias.xmo1.msky130_fd_pr__nfet_01v8[id])

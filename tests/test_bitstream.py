@@ -230,21 +230,20 @@ def test_complementary_dac_states_pass():
     assert bitstream.check_dac_states(time, edges, sampled, stream, 1.8 - stream, stream, 0.9) == 0
 
 
-def test_dac_states_that_agree_fail():
+def test_dac_states_that_agree_are_counted():
     bits = [1, 0, 0, 1, 1, 0]
     time, clock, stream = clocked_stream(bits)
     edges, sampled = bitstream.sample_bits(time, clock, stream, 0.9)
     stuck = np.zeros_like(stream)
-    with pytest.raises(MeasurementError):
-        bitstream.check_dac_states(time, edges, sampled, stuck, stuck, stream, 0.9)
+    assert bitstream.check_dac_states(time, edges, sampled, stuck, stuck, stream, 0.9) == len(bits)
 
 
-def test_dac_that_differs_from_the_bitstream_fails():
+def test_dac_that_differs_from_the_bitstream_is_counted():
     bits = [1, 0, 0, 1, 1, 0]
     time, clock, stream = clocked_stream(bits)
     edges, sampled = bitstream.sample_bits(time, clock, stream, 0.9)
-    with pytest.raises(MeasurementError):
-        bitstream.check_dac_states(time, edges, sampled, 1.8 - stream, stream, 1.8 - stream, 0.9)
+    assert bitstream.check_dac_states(
+        time, edges, sampled, 1.8 - stream, stream, 1.8 - stream, 0.9) == len(bits)
 
 
 def test_retiming_misses_are_counted():

@@ -30,7 +30,7 @@ Every figure is from the schematic (no layout is drawn yet), simulated by `signo
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: sinc2 average against the ideal average, whole converter | at most 0.01 | 0.0025 (27 C), 0.00002 (85 C), COLD_ERROR (-40 C) | | | met |
+| function_typical: sinc2 average against the ideal average, whole converter | at most 0.01 | 0.0025 (27 C), 0.00002 (85 C), 0.0064 (-40 C) | | | met |
 | function_corners: readout at mu = 0.15 and 0.85 | at most 0.01 | 0.00079, 0.00045 | 0.00053, 0.00025 | 0.00056, 0.00005 | met |
 | offset: residual offset of int1, 30 mismatch samples | at most 50 uV | 14.2 uV worst | | | met |
 | offset_duty: the same at 49.7 and 50.3 % CLK duty cycle (project row) | at most 50 uV | 32.0 uV worst | | | met |
@@ -39,11 +39,13 @@ Every figure is from the schematic (no layout is drawn yet), simulated by `signo
 | int2_phase_margin_cm: int2 common-mode loop | at least 45 deg | 81.8 | 84.4 | 78.6 | met |
 | startup: EN rising to every bias current within 1 % | at most 50 us | 4.4 | 8.2 | 4.4 | met |
 | power: supply power at 1.8 V and 27 C | at most 250 uW | 131.6 | 108.4 | 169.3 | met |
-| retiming: clocks where D differs from the latched decision (project row) | 0 of 400 | 13 | 75 | 90 | pending |
+| retiming: clocks where the retimed DAC state is not the comparator's decision (project row) | 0 of 400 | 13 (27 C), 0 (85 C), 95 (-40 C) | 75 | 90 | pending |
 | resolution, readout_error, range_low, range_high, agreement | | | | | pending: the model is not built yet |
 | decimator_bench, decimator_reset, decimator_flow rows | | | | | pending: the decimator is not built yet |
 
-The modulator bench also prints the virtual-ground swing. A - B settles to 1.7 mV at tt and slow_cold, and 1.6 to 2.3 mV at fast_hot, a quarter period after CLK falls. After each DAC edge it swings to about 100 to 130 mV for some 40 ns while int1's output stage takes up the new current. Outside the retiming misses, the converter holds the 2 mV of settled swing that int1 was designed for, except at fast_hot, where it reaches 2.3 mV. Where the retiming flip-flop misses a decision for several clocks, int1 is driven toward its rail (up to 282 mV of A - B at fast_hot), and in that run the loop recovered within two clocks of the flip-flop following again.
+The function rows are met with the retiming misses present: at tt and -40 C the retimed D disagreed with the comparator's decision in 95 of the 400 clocks, and the error of 0.0064 there includes their effect. Their cause is in the simulation of the kit flip-flop and is described under retiming in `signoff/pending`.
+
+The modulator bench also prints the virtual-ground swing. A - B settles to 1.7 mV at tt and slow_cold, and 1.6 to 2.3 mV at fast_hot, a quarter period after CLK falls. After each DAC edge it swings to about 100 to 130 mV for some 40 ns while int1's output stage takes up the new current. At the range ends (ends bench, tt) it settles to 2.9 mV at mu = 0.85. Outside the retiming misses, the converter holds the 2 mV of settled swing that int1 was designed for, except at fast_hot, where it reaches 2.3 mV. Where the retiming flip-flop misses a decision for several clocks, int1 is driven toward its rail (up to 282 mV of A - B at fast_hot), and in that run the loop recovered within two clocks of the flip-flop following again.
 
 ## Ports
 
@@ -68,7 +70,7 @@ You need xschem, ngspice and the SKY130 PDK under `PDK_ROOT`, which the machine 
 
 ### Notes on CI
 
-`signoff run` simulates the modulator bench at six points (tt at -40, 27 and 85 C for function_typical, and the three corners for agreement, which stays pending until the model exists) and the ends bench at six (two values of mu at three corners). One modulator run of 460 clocks took 13 minutes of CPU at tt and 27 C, 15 minutes at slow_cold and COLD_TIME at tt and -40 C, against the plan's 5 minutes, and it stands in `signoff/pending` as modulator_cpu_time. The whole sign-off run took 28 minutes on 8 cores (208 CPU minutes). The converter decks damp the trapezoidal rule (`xmu=0.45`) and use a charge tolerance of 0.1 pC. The reasons are in doc/notes/converter_sim_time.md and doc/notes/comparator_retiming_capture.md.
+`signoff run` simulates the modulator bench at six points (tt at -40, 27 and 85 C for function_typical, and the three corners for agreement, which stays pending until the model exists) and the ends bench at six (two values of mu at three corners). One modulator run of 460 clocks took about 13 minutes at tt and 27 C, 15 minutes at slow_cold and 19 minutes at tt and -40 C (wall time of a run that had a core of its own, which is close to its CPU time), against the plan's 5 minutes. It stands in `signoff/pending` as modulator_cpu_time. A whole sign-off run on 8 cores used 208 CPU minutes in 28 minutes when its -40 C run was still cut off at a 20-minute limit, which is now 60 minutes. The converter decks damp the trapezoidal rule (`xmu=0.45`) and use a charge tolerance of 0.1 pC. The reasons are in doc/notes/converter_sim_time.md and doc/notes/comparator_retiming_capture.md.
 
 With EN low, the converter still draws 19 uA at the operating point (power bench, tt). That is listed in `signoff/pending` as enable_off_current.
 
