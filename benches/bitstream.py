@@ -160,7 +160,7 @@ def report(name, value):
 
 
 def bitstream_figures(directory, vdd, clocks, taps):
-    """Figures of a converter run: average, ideal, error."""
+    """Figures of a converter run: averages, error, virtual-ground swing and retiming misses."""
     waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs", "a", "b", "d", "db", "decision"])
     edges, bits = sample_bits(waves["time"], waves["clk"], waves["bs"], vdd / 2)
     print(f"{len(bits)} bits sampled on CLK falling", flush=True)
@@ -182,10 +182,11 @@ def main(clocks=400, taps=200):
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = bitstream_figures(directory, vdd, clocks, taps)
     except (KeyError, ValueError) as error:
         print(f"post: supply voltage not given: {error}", file=sys.stderr)
         return 1
+    try:
+        figures = bitstream_figures(directory, vdd, clocks, taps)
     except MeasurementError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1

@@ -11,21 +11,10 @@ SORBIT converter bitstream against its resistor ratio
 .csparam tenable={tenable}
 .csparam clocks={clocks}
 
-* supply
-vsupply vdd 0 {vdd}
-
-* clock generator with 2 ns edges behind 1 kohm
-vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 998n {tclock})
-rclock clock_source clk 1k
-
-* enable at an arbitrary clock phase
-venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+2n} {vdd})
-renable enable_source en 1k
+* supply, clock and enable
+.include benches/converter_stimulus.inc
 
 xdut vdd 0 clk en bs sorbit
-
-* decimator input as load
-cdecimator bs 0 5f
 
 * replica bridges with virtual grounds held at mid supply
 xreplica_high vdd 0 0 vdd 0 ah bh bridge
@@ -34,13 +23,6 @@ vah ah 0 {vdd/2}
 vbh bh 0 {vdd/2}
 val al 0 {vdd/2}
 vbl bl 0 {vdd/2}
-
-* Damp the trapezoidal rule slightly (xmu 0.45): undamped, its point-to-point
-* ringing after a long step across the internal CLKR edge flips the retiming
-* flip-flop's master latch. Gear integration keeps the kit flip-flops from
-* capturing for tens of clocks. The charge tolerance of 0.1 pC (against 18 pC
-* of DAC charge a clock) halves the time steps at the edges.
-.option chgtol=1e-13 xmu=0.45
 
 * The symmetric SR latch of the comparator has a metastable operating point,
 * where it stays until the loop's first decisions: give it a state, as a die's

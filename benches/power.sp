@@ -12,29 +12,13 @@ SORBIT supply power while converting
 .csparam tenable={tenable}
 .csparam skip={skip}
 .csparam clocks={clocks}
+.csparam tfrom={tenable + skip * tclock}
+.csparam tstop={tenable + (skip + clocks) * tclock}
 
-* supply
-vsupply vdd 0 {vdd}
-
-* clock generator with 2 ns edges behind 1 kohm
-vclock clock_source 0 pulse(0 {vdd} 1u 2n 2n 998n {tclock})
-rclock clock_source clk 1k
-
-* enable at an arbitrary clock phase
-venable enable_source 0 pwl(0 0 {tenable} 0 {tenable+2n} {vdd})
-renable enable_source en 1k
+* supply, clock and enable
+.include benches/converter_stimulus.inc
 
 xdut vdd 0 clk en bs sorbit
-
-* decimator input as load
-cdecimator bs 0 5f
-
-* Damp the trapezoidal rule slightly (xmu 0.45): undamped, its point-to-point
-* ringing after a long step across the internal CLKR edge flips the retiming
-* flip-flop's master latch. Gear integration keeps the kit flip-flops from
-* capturing for tens of clocks. The charge tolerance of 0.1 pC (against 18 pC
-* of DAC charge a clock) halves the time steps at the edges.
-.option chgtol=1e-13 xmu=0.45
 
 * The symmetric SR latch of the comparator has a metastable operating point,
 * where it stays until the loop's first decisions: give it a state, as a die's
@@ -63,11 +47,7 @@ let idle_na = -1e9 * i(vsupply)
 echo "disabled supply current: $&idle_na nA at the operating point"
 
 * run past start-up, then average the supply current over whole clocks
-let tfrom = tenable + skip * tclock
-let tstop = tfrom + clocks * tclock
 tran 5n $&tstop 0 20n
-let tfrom = tenable + skip * tclock
-let tstop = tfrom + clocks * tclock
 meas tran supply_current avg i(vsupply) from=$&tfrom to=$&tstop
 meas tran supply_voltage avg v(vdd) from=$&tfrom to=$&tstop
 let power_uw = -1e6 * supply_current * supply_voltage

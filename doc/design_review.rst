@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - A single-stage int1 must steer its input pair by the whole DAC and bridge current (up to 10 uA a side), so the virtual grounds move 20 to 30 mV, differently in the two DAC states, and mu is off by 2e-3 to 6e-3.
      - blocking
      - int1 is two-stage: a folded-cascode first stage with the lvt pair, a class-AB output stage that carries the C1 current, and Miller capacitors, so the pair sees about Cc/C1 of the node current.
-     - The ends and modulator benches print vg_settled_mv, the largest A - B a quarter period after CLK falls, and vg_peak_mv, the peak including the DAC-edge transient (row function_corners and function_typical). At tt the settled swing is 1.7 mV, within 2 mV, and the peak is 128 mV for about 40 ns after each DAC edge (see S3). The model's int1 transfer at three temperatures waits for the model.
+     - The ends and modulator benches print vg_settled_mv, the largest A - B a quarter period after CLK falls, and vg_peak_mv, the peak including the DAC-edge transient (row function_corners and function_typical). Near mu = 0.5 the settled swing is 1.7 to 1.9 mV at tt and slow_cold, within 2 mV. At the range ends it is 2.7 to 5.0 mV, so R1's 2 mV is not held there yet (pending int1_virtual_ground_ends). The peak is about 100 to 130 mV for some 40 ns after each DAC edge (see S3). The model's int1 transfer at three temperatures waits for the model.
    * - R2
      - The readout-error row could not fail: within a corner only the resistors moved with temperature, and a first-order fit removes every constant.
      - major

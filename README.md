@@ -26,7 +26,7 @@ The converter is the bridge and the readout. Every analog block is a transistor-
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/sorbit.toml` at the locked corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The int1 phase margins come from `signoff sim ... int1_loop` with the bench loaded by int2 and the comparator, and the -40 C modulator run from `signoff sim ... modulator --corner tt --at temp=-40`.
+Every figure is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/sorbit.toml` as `.ci/run` calls it, at the locked corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -45,7 +45,15 @@ Every figure is from the schematic (no layout is drawn yet), simulated by `signo
 
 The function rows are met with the retiming misses present: at tt and -40 C the retimed D disagreed with the comparator's decision in 95 of the 400 clocks, and the error of 0.0064 there includes their effect. Their cause is in the simulation of the kit flip-flop and is described under retiming in `signoff/pending`.
 
-The modulator bench also prints the virtual-ground swing. A - B settles to 1.7 mV at tt and slow_cold, and 1.6 to 2.3 mV at fast_hot, a quarter period after CLK falls. After each DAC edge it swings to about 100 to 130 mV for some 40 ns while int1's output stage takes up the new current. At the range ends (ends bench, tt) it settles to 2.9 mV at mu = 0.85. Outside the retiming misses, the converter holds the 2 mV of settled swing that int1 was designed for, except at fast_hot, where it reaches 2.3 mV. Where the retiming flip-flop misses a decision for several clocks, int1 is driven toward its rail (up to 282 mV of A - B at fast_hot), and in that run the loop recovered within two clocks of the flip-flop following again.
+The modulator and ends benches also print the virtual-ground swing: vg_settled_mv is the largest A - B a quarter period after CLK falls, and vg_peak_mv includes the transient after each DAC edge, where A - B swings to about 100 to 130 mV for some 40 ns while int1's output stage takes up the new current.
+
+| Run | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| modulator, mu near 0.5: settled A - B | 1.7 mV (27 C), 1.8 mV (85 C), 1.9 mV (-40 C) | 1.7 mV | 219 mV, a retiming episode (about 2 mV elsewhere in the run) |
+| ends, mu = 0.15: settled A - B | 112 mV, a retiming episode | 2.8 mV | 3.3 mV |
+| ends, mu = 0.85: settled A - B | 2.9 mV | 2.7 mV | 5.0 mV |
+
+Near mu = 0.5, int1 holds the virtual grounds within the 2 mV it was designed for. At the ends of the range it does not: the settled swing is 2.7 to 5.0 mV, and at fast_hot with mu = 0.15 it is 3.3 mV in a run with no retiming miss, so this is int1's own shortfall. It stands in `signoff/pending` as int1_virtual_ground_ends. Where the retiming flip-flop misses a decision for several clocks, int1 is driven toward its rail (up to 282 mV of A - B at fast_hot), and in that run the loop recovered within two clocks of the flip-flop following again.
 
 ## Ports
 
@@ -70,7 +78,7 @@ You need xschem, ngspice and the SKY130 PDK under `PDK_ROOT`, which the machine 
 
 ### Notes on CI
 
-`signoff run` simulates the modulator bench at six points (tt at -40, 27 and 85 C for function_typical, and the three corners for agreement, which stays pending until the model exists) and the ends bench at six (two values of mu at three corners). One modulator run of 460 clocks took about 13 minutes at tt and 27 C, 15 minutes at slow_cold and 19 minutes at tt and -40 C (wall time of a run that had a core of its own, which is close to its CPU time), against the plan's 5 minutes. It stands in `signoff/pending` as modulator_cpu_time. A whole sign-off run on 8 cores used 208 CPU minutes in 28 minutes when its -40 C run was still cut off at a 20-minute limit, which is now 60 minutes. The converter decks damp the trapezoidal rule (`xmu=0.45`) and use a charge tolerance of 0.1 pC. The reasons are in doc/notes/converter_sim_time.md and doc/notes/comparator_retiming_capture.md.
+`signoff run` simulates the modulator bench at six points (tt at -40, 27 and 85 C for function_typical, and the three corners for agreement, which stays pending until the model exists) and the ends bench at six (two values of mu at three corners). One modulator run of 460 clocks took about 13 minutes at tt and 27 C, 15 minutes at slow_cold and 19 minutes at tt and -40 C (wall time of a run that had a core of its own, which is close to its CPU time), against the plan's 5 minutes. It stands in `signoff/pending` as modulator_cpu_time. On 8 cores the spec check of the sign-off run took 26 minutes (1582 s), and the whole of `.ci/run` about 29 minutes. The converter decks share their options and stimulus (benches/converter_options.inc and benches/converter_stimulus.inc): the trapezoidal rule is damped slightly (`xmu=0.45`) and the charge tolerance is 0.1 pC. The reasons are in doc/notes/converter_sim_time.md and doc/notes/comparator_retiming_capture.md.
 
 With EN low, the converter still draws 19 uA at the operating point (power bench, tt). That is listed in `signoff/pending` as enable_off_current.
 
