@@ -20,7 +20,7 @@ xrnt VDD INN VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
 xrnb INN VSS VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
 
 * int1 as in cells/int1.spice, opened between the core and C1 for the probes
-xcore VDD VSS INP INN OUTPA OUTNA IREF PH1 PH1B PH2 PH2B int1_core
+xcore VDD VSS INP INN OUTPA OUTNA IREF PH1 PH1B PH2 PH2B VDD VSS int1_core
 xc1n OUTN INP sky130_fd_pr__cap_mim_m3_1 W=29.85 L=24.85 MF=40 m=40
 xc1p OUTP INN sky130_fd_pr__cap_mim_m3_1 W=29.85 L=24.85 MF=40 m=40
 

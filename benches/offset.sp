@@ -28,7 +28,7 @@ xrpb INP VSS VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
 xrnt VDD INN VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
 xrnb INN VSS VSS sky130_fd_pr__res_high_po W=1 L=257 mult=1 m=1
 
-xint1 VDD VSS INP INN OUTP OUTN IREF PH1 PH1B PH2 PH2B int1
+xint1 VDD VSS INP INN OUTP OUTN IREF PH1 PH1B PH2 PH2B VDD VSS int1
 
 * DC feedback, about 100 kohm beside each C1
 xrfn OUTN INP VSS sky130_fd_pr__res_high_po W=1 L=307 mult=1 m=1

@@ -1,7 +1,7 @@
 * SORBIT first integrator
 
-.subckt int1 VDD VSS INP INN OUTP OUTN IREF PH1 PH1B PH2 PH2B
-xcore VDD VSS INP INN OUTP OUTN IREF PH1 PH1B PH2 PH2B int1_core
+.subckt int1 VDD VSS INP INN OUTP OUTN IREF PH1 PH1B PH2 PH2B ENA ENAB
+xcore VDD VSS INP INN OUTP OUTN IREF PH1 PH1B PH2 PH2B ENA ENAB int1_core
 
 * integrating capacitors, 60 pF a side
 * The kit's MIM plate is at most 30 x 30 um, so each side is 40 plates of 1.5 pF.

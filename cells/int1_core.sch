@@ -15,6 +15,8 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=PH1}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=PH1B}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=PH2}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=PH2B}
+C {ipin.sym} -400 440 0 0 {name=p12 lab=ENA}
+C {ipin.sym} -400 480 0 0 {name=p13 lab=ENAB}
 T {reference and bias} 0 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPREF L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=IREF}
@@ -346,7 +348,7 @@ C {lab_pin.sym} 780 4400 0 0 {name=l229 sig_type=std_logic lab=VSS}
 T {about 500 kohm: VDD/2 reference} 840 4440 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 4400 0 0 {name=RD2 W=0.35 L=544 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 4370 0 0 {name=l230 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1200 4430 0 0 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 4430 0 0 {name=l231 sig_type=std_logic lab=DIVF}
 C {lab_pin.sym} 1180 4400 0 0 {name=l232 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 4400 0 0 {name=MCS L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 4400 0 0 {name=l233 sig_type=std_logic lab=CMS}
@@ -389,3 +391,46 @@ C {lab_pin.sym} 400 4830 0 0 {name=l258 sig_type=std_logic lab=VSS}
 C {capa.sym} 800 4800 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 800 4770 0 0 {name=l259 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 800 4830 0 0 {name=l260 sig_type=std_logic lab=VSS}
+T {power-down with EN low} 2400 4300 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 4400 0 0 {name=MEND L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 4400 0 0 {name=l900 sig_type=std_logic lab=ENA}
+C {lab_pin.sym} 2420 4400 0 0 {name=l901 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 4370 0 0 {name=l902 sig_type=std_logic lab=DIVF}
+C {lab_pin.sym} 2420 4430 0 0 {name=l903 sig_type=std_logic lab=VSS}
+T {1/0.15: opens the VDD/2 divider with EN low, 2 kohm against 545 kohm} 2440 4440 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 4400 0 0 {name=MEIR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 4400 0 0 {name=l904 sig_type=std_logic lab=ENA}
+C {lab_pin.sym} 2820 4400 0 0 {name=l905 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 4370 0 0 {name=l906 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 4430 0 0 {name=l907 sig_type=std_logic lab=IREF}
+T {1/0.15: IREF to VDD with EN low, every PMOS mirror off} 2840 4440 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 4400 0 0 {name=MEBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 4400 0 0 {name=l908 sig_type=std_logic lab=ENAB}
+C {lab_pin.sym} 3220 4400 0 0 {name=l909 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 4370 0 0 {name=l910 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 3220 4430 0 0 {name=l911 sig_type=std_logic lab=VSS}
+T {1/0.15: VBN to VSS with EN low, every NMOS source off} 3240 4440 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 4400 0 0 {name=MEX1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 4400 0 0 {name=l912 sig_type=std_logic lab=ENA}
+C {lab_pin.sym} 3620 4400 0 0 {name=l913 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 4370 0 0 {name=l914 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 4430 0 0 {name=l915 sig_type=std_logic lab=X1}
+T {0.42/0.15: output PMOS gate high with EN low} 3640 4440 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 4600 0 0 {name=MEX2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 4600 0 0 {name=l916 sig_type=std_logic lab=ENA}
+C {lab_pin.sym} 2420 4600 0 0 {name=l917 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 4570 0 0 {name=l918 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 4630 0 0 {name=l919 sig_type=std_logic lab=X2}
+T {0.42/0.15: output PMOS gate high with EN low} 2440 4640 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 4600 0 0 {name=MEY1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 4600 0 0 {name=l920 sig_type=std_logic lab=ENAB}
+C {lab_pin.sym} 2820 4600 0 0 {name=l921 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 4570 0 0 {name=l922 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 2820 4630 0 0 {name=l923 sig_type=std_logic lab=VSS}
+T {0.42/0.15: output NMOS gate low with EN low} 2840 4640 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 4600 0 0 {name=MEY2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 4600 0 0 {name=l924 sig_type=std_logic lab=ENAB}
+C {lab_pin.sym} 3220 4600 0 0 {name=l925 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 4570 0 0 {name=l926 sig_type=std_logic lab=Y2}
+C {lab_pin.sym} 3220 4630 0 0 {name=l927 sig_type=std_logic lab=VSS}
+T {0.42/0.15: output NMOS gate low with EN low} 3240 4640 0 0 0 0.2 0.2 {}

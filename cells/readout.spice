@@ -7,7 +7,7 @@ xclkgen VDD VSS CLK EN ena ENB ph1 ph1b ph2 ph2b clkc clkr clkgen
 xbias VDD VSS ena iref1 iref2 bias
 
 * loop filter
-xint1 VDD VSS A B y1p y1n iref1 ph1 ph1b ph2 ph2b int1
+xint1 VDD VSS A B y1p y1n iref1 ph1 ph1b ph2 ph2b ena ENB int1
 xint2 VDD VSS y1p y1n y2p y2n iref2 int2
 
 * quantizer, inputs crossed for negative feedback: D = 1 raises y1 and y2
