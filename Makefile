@@ -5,9 +5,9 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all netlist sim check test signoff clean
+.PHONY: all netlist sim check test signoff clean convergence
 
-all: netlist sim
+all: netlist layout sim
 
 netlist: $(NETLISTS)
 
@@ -23,9 +23,17 @@ build/xschem/%.spice: cells/%.sch
 clean:
 	rm -rf build
 
-# converter at tt: bitstream average, ideal average and their difference
+# Run the converter once at tt and 27 C, and print the bitstream average, the
+# ideal average and their difference. Rows are judged by make check, so the
+# exit status only says whether the run itself gave its figures.
 sim: netlist
-	signoff sim signoff/sorbit.toml modulator --corner tt
+	@mkdir -p build/sim
+	@echo "modulator at tt, 27 C (about 15 CPU minutes)"
+	@signoff sim signoff/sorbit.toml modulator --corner tt --at temp=27 -j 1 --out build/sim/modulator \
+	  > build/sim/modulator.log 2>&1; \
+	  line=$$(grep -E '^modulator tt' build/sim/modulator.log | grep -oE '\b(average|ideal|error|retiming_misses)=[^,]+' | tr '\n' ' '); \
+	  case "$$line" in *average=*ideal=*error=*) echo "$$line";; \
+	    *) cat build/sim/modulator.log; echo "the modulator run gave no figures"; exit 1;; esac
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -33,12 +41,50 @@ test:
 # unit tests, then every configuration in signoff/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist
+# Each run's CPU time is that of signoff and every simulator it waited for.
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; code=$$?; \
-	  cat build/$$(basename $$config .toml).signoff.log; \
+	  $(PYTHON) benches/cpu_time.py build/$$name.cpu signoff run $$config > build/$$name.signoff.log 2>&1; code=$$?; \
+	  cat build/$$name.signoff.log; \
+	  echo "signoff run $$config: $$(cat build/$$name.cpu 2>/dev/null || echo 'no CPU time recorded')"; \
 	  [ $$code -eq 0 ] || exit $$code; \
 	done
 
 check: test signoff
+
+# int1 core layout and its picture
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build/layout
+	@echo "layout int1_core"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1_core.tcl < /dev/null > build/layout/int1_core.log 2>&1; \
+	  grep -q '^int1_core: [0-9.]* x [0-9.]* um' build/layout/int1_core.log && [ -f build/layout/int1_core.gds ] \
+	  || { cat build/layout/int1_core.log; echo "layout of int1_core failed"; exit 1; }
+	@grep '^int1_core:' build/layout/int1_core.log
+
+layout-png: layout
+	$(PYTHON_EXE) layout/int1_core_png.py build/layout/int1_core.gds doc/int1_core_layout.png
+
+# Option convergence of the converter deck: each point runs the modulator bench,
+# then the same deck with its tolerances halved, and compares bits and D edges.
+CONVERGENCE := build/convergence/tt_-40.json build/convergence/fast_hot_85.json
+
+convergence: netlist $(CONVERGENCE)
+	$(PYTHON) benches/convergence.py table doc/convergence.md $(CONVERGENCE)
+
+build/convergence/tt_-40.json:
+	-$(PYTHON) benches/convergence.py point tt -40 1.8
+
+build/convergence/fast_hot_85.json:
+	-$(PYTHON) benches/convergence.py point fast_hot 85 1.98
+
+# crossing corners outside CI: each block's shortest bench once at each corner
+# of benches/crossings.toml, judged by the project's rows, into doc/crossings.md
+.PHONY: crossings
+crossings: netlist
+	$(PYTHON) benches/crossings.py

@@ -2,6 +2,8 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -52,6 +54,28 @@ def falling_edges(time, clock, threshold):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = clock[index], clock[index + 1]
     return t0 + (v0 - threshold) * (t1 - t0) / (v0 - v1)
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which a signal rises through the threshold, interpolated."""
+    return falling_edges(time, -np.asarray(signal), -threshold)
+
+
+def latest_decision(time, clock, decision, threshold, clocks):
+    """Longest delay from a CLK rising edge to the next change of the latched
+    decision, over the last clocks, in ns. A decision taken late is one that
+    the solver held near the latch's balance point."""
+    rises = rising_edges(time, clock, threshold)
+    if len(rises) < clocks:
+        raise MeasurementError(f"{len(rises)} rising clock edges, the check needs {clocks}")
+    start = rises[-clocks]
+    changes = np.sort(np.concatenate([rising_edges(time, decision, threshold),
+                                      falling_edges(time, decision, threshold)]))
+    changes = changes[changes >= start]
+    if len(changes) == 0:
+        return 0.0
+    before = rises[np.searchsorted(rises, changes, side="right") - 1]
+    return 1e9 * float(np.max(changes - before))
 
 
 def sample_bits(time, clock, stream, threshold):
@@ -121,16 +145,85 @@ def ideal_average(difference_high, difference_low):
     return difference_low / (difference_low - difference_high)
 
 
-def replica_differences(path):
-    """Differential replica currents at the end of the run, from a wrdata file.
+REPLICA_CURRENTS = ("a_high", "b_high", "a_low", "b_low")
 
-    The file holds the currents into the held virtual grounds of two replica
-    bridges: A and B with D = 1, then A and B with D = 0.
+
+def replica_circuit(bridge, includes=()):
+    """Two replica bridges with their virtual grounds held at mid supply, one
+    with D = 1 and one with D = 0, and an operating point that prints the
+    currents into the held nodes."""
+    lines = [f".include {os.path.abspath(path)}" for path in includes]
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        f"xreplica_high vdd 0 0 vdd 0 a_high b_high {bridge}",
+        f"xreplica_low vdd 0 0 0 vdd a_low b_low {bridge}",
+    ]
+    lines += [f"v{name} {name} 0 {{vdd/2}}" for name in REPLICA_CURRENTS]
+    lines += [".control", "set num_threads=1", "op"]
+    for name in REPLICA_CURRENTS:
+        lines += [f"let replica_{name} = i(v{name})", f'echo "replica_{name} = $&replica_{name}"']
+    return "\n".join(lines + [".endc"])
+
+
+def replica_deck(run_deck, replica, cells):
+    """An operating-point deck of the replica bridges at the corner of a bench run.
+
+    It keeps the run deck's header (models, temperature, seed) and its closing
+    parameter lines, and puts the cells and the replica circuit in place of the
+    bench's own circuit, so the replicas see the same resistors and parameters
+    without being carried through the transient.
     """
-    columns = read_columns(path, ["a_high", "b_high", "a_low", "b_low"])
-    half = len(columns["time"]) // 2
-    last = {name: float(np.mean(values[half:])) for name, values in columns.items()}
-    return last["a_high"] - last["b_high"], last["a_low"] - last["b_low"]
+    lines = run_deck.split("\n")
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if len(starts) != 1:
+        raise MeasurementError(f"the run deck has {len(starts)} lines that include its cells, expected one")
+    closings = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not closings or closings[-1] < starts[0]:
+        raise MeasurementError("the run deck has no control section after its cells")
+    tail = [line for line in lines[closings[-1] + 1:] if line.strip()]
+    if any(not line.lower().startswith((".param", ".end")) for line in tail):
+        raise MeasurementError("the run deck ends in lines other than parameters")
+    tail = [line for line in tail if line.lower().startswith(".param")]
+    return "\n".join(lines[:starts[0]] + [f".include {cells}", replica] + tail + [".end", ""])
+
+
+def replica_currents(text):
+    """The four replica currents that a replica deck printed as name = value."""
+    currents = {}
+    for name in REPLICA_CURRENTS:
+        found = re.findall(rf"(?m)^replica_{name}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise MeasurementError(f"the replica deck printed replica_{name} {len(found)} times")
+        try:
+            currents[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"replica_{name} is not a number: {found[0]}")
+    return currents
+
+
+def replica_differences(directory, bridge, includes=()):
+    """Differential replica currents I(A) - I(B) with D = 1 and with D = 0.
+
+    The replica deck is run at the operating point in a folder of its own,
+    beside the bench run whose deck and cells it reuses.
+    """
+    run_deck = os.path.join(directory, "run.sp")
+    for path in (run_deck, *includes):
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: no such file")
+    folder = os.path.join(directory, "replica")
+    os.makedirs(folder, exist_ok=True)
+    deck = replica_deck(open(run_deck).read(), replica_circuit(bridge, includes),
+                        os.path.abspath(os.path.join(directory, "cells.spice")))
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^error", done.stdout + done.stderr):
+        raise MeasurementError(f"the replica deck failed, see {folder}/run.log")
+    currents = replica_currents(done.stdout)
+    return currents["a_high"] - currents["b_high"], currents["a_low"] - currents["b_low"]
 
 
 def virtual_ground_swing(time, clock, difference, threshold, clocks):
@@ -159,7 +252,7 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def bitstream_figures(directory, vdd, clocks, taps):
+def bitstream_figures(directory, vdd, clocks, taps, bridge, includes=()):
     """Figures of a converter run: averages, error, virtual-ground swing and retiming misses."""
     waves = read_columns(os.path.join(directory, "bitstream.dat"), ["clk", "bs", "a", "b", "d", "db", "decision"])
     edges, bits = sample_bits(waves["time"], waves["clk"], waves["bs"], vdd / 2)
@@ -169,32 +262,37 @@ def bitstream_figures(directory, vdd, clocks, taps):
     misses = check_dac_states(waves["time"], edges[-clocks:], bits[-clocks:],
                               waves["d"], waves["db"], waves["decision"], vdd / 2)
     average = sinc2_average(bits[len(bits) - clocks:], taps)
-    high, low = replica_differences(os.path.join(directory, "replica.dat"))
+    high, low = replica_differences(directory, bridge, includes)
     ideal = ideal_average(high, low)
     peak, settled = virtual_ground_swing(
         waves["time"], waves["clk"], waves["a"] - waves["b"], vdd / 2, clocks)
+    decision = latest_decision(waves["time"], waves["clk"], waves["decision"], vdd / 2, clocks)
     return {"average": average, "ideal": ideal, "error": abs(average - ideal),
             "plain_average": float(np.mean(bits[len(bits) - clocks:])),
-            "vg_peak_mv": peak, "vg_settled_mv": settled, "retiming_misses": misses}
+            "vg_peak_mv": peak, "vg_settled_mv": settled, "retiming_misses": misses,
+            "decision_ns": decision}
 
 
-def main(clocks=400, taps=200):
+def main(argv, clocks=400, taps=200):
     directory = os.environ.get("SIGNOFF_DIR", ".")
+    if not argv:
+        print("post: name the bridge cell of the replicas, then any file that defines it", file=sys.stderr)
+        return 1
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         print(f"post: supply voltage not given: {error}", file=sys.stderr)
         return 1
     try:
-        figures = bitstream_figures(directory, vdd, clocks, taps)
+        figures = bitstream_figures(directory, vdd, clocks, taps, argv[0], argv[1:])
     except MeasurementError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
     for name in ("average", "ideal", "error", "plain_average", "vg_peak_mv", "vg_settled_mv",
-                 "retiming_misses"):
+                 "retiming_misses", "decision_ns"):
         report(name, figures[name])
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -6,7 +6,7 @@ SORBIT converter bitstream against its resistor ratio
 
 .param tclock=2u
 .param tenable=3.3u
-.param clocks=460
+.param clocks=425
 .csparam tclock={tclock}
 .csparam tenable={tenable}
 .csparam clocks={clocks}
@@ -16,14 +16,6 @@ SORBIT converter bitstream against its resistor ratio
 
 xdut vdd 0 clk en bs sorbit
 
-* replica bridges with virtual grounds held at mid supply
-xreplica_high vdd 0 0 vdd 0 ah bh bridge
-xreplica_low vdd 0 0 0 vdd al bl bridge
-vah ah 0 {vdd/2}
-vbh bh 0 {vdd/2}
-val al 0 {vdd/2}
-vbl bl 0 {vdd/2}
-
 * The symmetric SR latch of the comparator has a metastable operating point,
 * where it stays until the loop's first decisions: give it a state, as a die's
 * mismatch does.
@@ -31,7 +23,7 @@ vbl bl 0 {vdd/2}
 
 .control
 set num_threads=1
-save v(clk) v(bs) i(vah) i(vbh) i(val) i(vbl) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q)
+save v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q)
 
 * check the operating point
 op
@@ -51,7 +43,7 @@ end
 * run the converter
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
+rusage all
 wrdata bitstream.dat v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q)
-wrdata replica.dat i(vah) i(vbh) i(val) i(vbl)
 .endc
 .end

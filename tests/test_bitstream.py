@@ -1,6 +1,7 @@
 """Bitstream measurement tests"""
 
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -126,13 +127,81 @@ def test_replica_current_that_is_not_finite_fails():
         bitstream.ideal_average(float("nan"), -1e-6)
 
 
+# replica bridges
+
+def test_replica_deck_keeps_header_cells_and_closing_parameters():
+    deck = bitstream.replica_deck(open(os.path.join(CASES, "run_deck.sp")).read(),
+                                  "* replicas", "/cells/here.spice")
+    lines = deck.split("\n")
+    assert lines[:3] == ["* run at tt, 1.8 V, 27 C", ".option seed=1", ".temp 27"]
+    assert lines[3:5] == [".include /cells/here.spice", "* replicas"]
+    assert lines[5:8] == [".param vdd=1.8", ".param rp=150k rn=140k rdac=200k", ".param signoff_spare0=0"]
+    assert lines[8] == ".end"
+    assert "xdut" not in deck
+
+
+def test_run_deck_without_its_cells_fails():
+    text = open(os.path.join(CASES, "run_deck.sp")).read().replace(".include cells.spice\n", "")
+    with pytest.raises(MeasurementError):
+        bitstream.replica_deck(text, "* replicas", "cells.spice")
+
+
+def test_run_deck_without_control_section_fails():
+    text = open(os.path.join(CASES, "run_deck.sp")).read().replace(".endc\n", "")
+    with pytest.raises(MeasurementError):
+        bitstream.replica_deck(text, "* replicas", "cells.spice")
+
+
+def test_run_deck_that_ends_in_other_lines_fails():
+    text = open(os.path.join(CASES, "run_deck.sp")).read().replace(".end\n", "r1 a 0 1k\n.end\n")
+    with pytest.raises(MeasurementError):
+        bitstream.replica_deck(text, "* replicas", "cells.spice")
+
+
+REPLICA_TEXT = "replica_a_high = 1e-05\nreplica_b_high = -2e-06\nreplica_a_low = -4e-06\nreplica_b_low = 2e-06\n"
+
+
+def test_replica_currents_are_read_by_name():
+    assert bitstream.replica_currents(REPLICA_TEXT) == {
+        "a_high": 1e-05, "b_high": -2e-06, "a_low": -4e-06, "b_low": 2e-06}
+
+
+@pytest.mark.parametrize("text", [
+    REPLICA_TEXT.replace("replica_b_low = 2e-06\n", ""),
+    REPLICA_TEXT + "replica_a_high = 3e-06\n",
+    REPLICA_TEXT.replace("-4e-06", "-4e-O6"),
+])
+def test_missing_repeated_or_garbled_replica_current_fails(text):
+    with pytest.raises(MeasurementError):
+        bitstream.replica_currents(text)
+
+
+def replica_run(folder):
+    """A bench folder as signoff leaves it: the run deck and its cells."""
+    shutil.copy(os.path.join(CASES, "run_deck.sp"), folder / "run.sp")
+    shutil.copy(os.path.join(CASES, "plain_bridge.spice"), folder / "cells.spice")
+
+
+def test_replicas_give_the_bridge_currents(tmp_path):
+    replica_run(tmp_path)
+    high, low = bitstream.replica_differences(str(tmp_path), "plain_bridge")
+    expected_high, expected_low = differences(150e3, 140e3, 200e3)
+    assert high == pytest.approx(expected_high, rel=1e-6)
+    assert low == pytest.approx(expected_low, rel=1e-6)
+
+
+def test_replica_run_that_fails_is_an_error(tmp_path):
+    replica_run(tmp_path)
+    with pytest.raises(MeasurementError):
+        bitstream.replica_differences(str(tmp_path), "absent_bridge")
+
+
+def test_replicas_without_a_run_deck_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        bitstream.replica_differences(str(tmp_path), "plain_bridge")
+
+
 # files written by the deck
-
-def test_replica_file_gives_differences():
-    high, low = bitstream.replica_differences(os.path.join(CASES, "replica.dat"))
-    assert high == pytest.approx(12e-6)
-    assert low == pytest.approx(-6e-6)
-
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
@@ -149,29 +218,48 @@ def test_file_with_a_column_missing_fails():
         bitstream.read_columns(os.path.join(CASES, "replica.dat"), ["a", "b", "c", "d", "e"])
 
 
-def test_whole_run_gives_average_ideal_and_error(tmp_path):
-    bits = np.tile([1, 1, 0, 1, 0], 90)
+def write_bitstream(folder, bits):
     time, clock, stream = clocked_stream(bits, points=20)
-    with open(tmp_path / "bitstream.dat", "w") as handle:
+    with open(folder / "bitstream.dat", "w") as handle:
         for t, c, s in zip(time, clock, stream):
-            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9 {t:.9e} {s:.6e} {t:.9e} {1.8 - s:.6e} {t:.9e} {s:.6e}\n")
-    high, low = differences(150e3, 140e3, 200e3)
-    with open(tmp_path / "replica.dat", "w") as handle:
-        for t in (0.0, 1e-6):
-            handle.write(f"{t} {high} {t} 0 {t} {low} {t} 0\n")
-    figures = bitstream.bitstream_figures(str(tmp_path), 1.8, 400, 200)
+            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9 {t:.9e} {s:.6e} "
+                         f"{t:.9e} {1.8 - s:.6e} {t:.9e} {s:.6e}\n")
+
+
+def test_whole_run_gives_average_ideal_and_error(tmp_path):
+    write_bitstream(tmp_path, np.tile([1, 1, 0, 1, 0], 90))
+    replica_run(tmp_path)
+    figures = bitstream.bitstream_figures(str(tmp_path), 1.8, 400, 200, "plain_bridge")
     assert figures["average"] == pytest.approx(0.6, abs=2e-4)
-    assert figures["ideal"] == pytest.approx(0.5 + 100e3 * (1 / 140e3 - 1 / 150e3))
+    assert figures["ideal"] == pytest.approx(0.5 + 100e3 * (1 / 140e3 - 1 / 150e3), rel=1e-6)
     assert figures["error"] == pytest.approx(abs(figures["average"] - figures["ideal"]))
+    assert figures["retiming_misses"] == 0
 
 
 def test_run_with_too_few_clocks_fails(tmp_path):
-    time, clock, stream = clocked_stream([1, 0] * 100, points=20)
-    with open(tmp_path / "bitstream.dat", "w") as handle:
-        for t, c, s in zip(time, clock, stream):
-            handle.write(f"{t:.9e} {c:.6e} {t:.9e} {s:.6e} {t:.9e} 0.9 {t:.9e} 0.9 {t:.9e} {s:.6e} {t:.9e} {1.8 - s:.6e} {t:.9e} {s:.6e}\n")
+    write_bitstream(tmp_path, [1, 0] * 100)
+    replica_run(tmp_path)
     with pytest.raises(MeasurementError):
-        bitstream.bitstream_figures(str(tmp_path), 1.8, 400, 200)
+        bitstream.bitstream_figures(str(tmp_path), 1.8, 400, 200, "plain_bridge")
+
+
+# latched decision time
+
+def test_latest_decision_is_the_longest_delay_after_clk():
+    time = np.arange(0, 10e-6, 0.1e-9)
+    clock = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
+    clock[time < 1e-9] = 0.0
+    decision = np.zeros_like(time)
+    for start, delay, level in ((2e-6, 0.7e-9, 1.8), (4e-6, 60e-9, 0.0), (6e-6, 1.2e-9, 1.8)):
+        decision[time >= start + delay] = level
+    assert bitstream.latest_decision(time, clock, decision, 0.9, 4) == pytest.approx(60.0, abs=0.2)
+
+
+def test_latest_decision_of_a_short_run_fails():
+    time = np.arange(0, 3e-6, 1e-9)
+    clock = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
+    with pytest.raises(MeasurementError):
+        bitstream.latest_decision(time, clock, np.zeros_like(time), 0.9, 4)
 
 
 # virtual-ground swing

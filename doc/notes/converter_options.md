@@ -1,0 +1,29 @@
+# Converter options that resolve every decision
+
+The first converter decks ran with `chgtol=1e-13 xmu=0.45` and the default trtol. A long implicit step then held the StrongARM and the retiming flip-flop's master latch near their balance points, so decisions came up to 77 ns late and the flip-flop missed captures. The bitstream changed with every change of tolerance, and the function figures were partly the simulator's.
+
+## What a loose step does to the flip-flop
+
+Saving the inner nodes of the retiming dfxbp_1 in two 12-clock runs at tt and -40 C showed a second fault, besides the held latch. With trtol 2 the solver took a 0.45 ns step across the start of the CLKR edge, and within that one step the slave latch and Q flipped while the flip-flop's internal clock had not yet moved. D then fell about 2 ns before CLKR had risen. With trtol 1 the same edge was taken in steps of about 10 ps, the slave followed the internal clock, and D fell 0.4 ns after its rising counterpart, as the flip-flop's own delays give.
+
+## Options tried
+
+Every run below is the modulator deck at tt and -40 C with the replica bridges taken out, 40 clocks, from the same netlists. The reference is the run with chgtol 5e-16 and trtol 0.5. CPU times were taken while other simulations shared the machine (five to eight busy cores), so they compare only roughly.
+
+| Options (all with klu) | Time points | CPU (s) | Bits equal to the reference | Largest D edge shift (ns) | Result |
+|---|---|---|---|---|---|
+| chgtol 1e-15, trtol 2, xmu 0.45 | 13,567 | 118 | 31 of 41 | 1.85 | falling D edges early |
+| chgtol 1e-15, trtol 1.5, xmu 0.45 | 15,781 | 90 | 33 | 2.0 | falling D edges early |
+| chgtol 1e-14, trtol 1, xmu 0.45 | 10,035 | 90 | 32 | 2.1 | one decision 2 us late |
+| chgtol 1e-15, trtol 1, xmu 0.45, reltol 2e-3 | 13,591 | 110 | 31 | 1.85 | falling D edges early |
+| chgtol 1e-15, trtol 1, xmu 0.4 | 18,952 | 130 | 31 | 0.97 | not converged |
+| chgtol 1e-15, trtol 1 (no xmu) | 19,432 | 108 | 41 | 0.49 | not converged |
+| chgtol 1e-15, trtol 1, xmu 0.45, maximum step 200 ns | 18,399 | 102 | | | D glitched at 61 us |
+| chgtol 1e-15, trtol 1, xmu 0.45, device bypass | | | | | D held at mid-supply for 1 ns (30 clocks) |
+| **chgtol 1e-15, trtol 1, xmu 0.45** | 19,392 | 141 | 41 of 41 | 0.014 | converged |
+| chgtol 5e-16, trtol 1, xmu 0.45 | 22,591 | 161 | 41 | 0.016 | converged |
+| chgtol 5e-16, trtol 0.5, xmu 0.45 | 28,927 | 175 | reference | | |
+
+The converter decks therefore use `chgtol=1e-15 trtol=1 xmu=0.45 klu` with a 50 ns maximum step (benches/converter_options.inc). `make convergence` repeats the proof on whole 425-clock runs at tt and -40 C and at fast_hot, with the tolerances halved, and compares the first 30 bits, the D edge times in those clocks (within 0.1 ns) and the sinc2 average of the last 400 clocks (within 2e-4). Its table is doc/convergence.md.
+
+Device bypass skips a transistor's evaluation while its voltages barely move, which cut the CPU time by a fifth, but it left D at 0.9 V for a nanosecond within 30 clocks, so it is not used. A larger maximum step saves little, because most time points are taken at the clock edges (doc/notes/converter_cpu_time.md).
