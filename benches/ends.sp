@@ -33,9 +33,9 @@ cwire_db db 0 15f
 set num_threads=1
 save v(clk) v(bs) v(a) v(b) v(d) v(db) v(xreadout.xcomparator.q)
 
-* check the operating point
+* check the operating point, the second one after the bench bridge's
 op
-strcmp opcheck $curplot op1
+strcmp opcheck $curplot op2
 if $opcheck = 0
   echo "op_status = 1"
 else
