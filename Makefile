@@ -28,11 +28,12 @@ clean:
 # exit status only says whether the run itself gave its figures.
 sim: netlist
 	@mkdir -p build/sim
-	@echo "modulator at tt, 27 C (about 15 CPU minutes)"
-	@signoff sim signoff/sorbit.toml modulator --corner tt --at temp=27 -j 1 --out build/sim/modulator \
+	@echo "modulator at tt, 27 C (about 20 CPU minutes)"
+	@$(PYTHON) benches/cpu_time.py build/sim/modulator.cpu \
+	  signoff sim signoff/sorbit.toml modulator --corner tt --at temp=27 -j 1 --out build/sim/modulator \
 	  > build/sim/modulator.log 2>&1; \
 	  line=$$(grep -E '^modulator tt' build/sim/modulator.log | grep -oE '\b(average|ideal|error|retiming_misses)=[^,]+' | tr '\n' ' '); \
-	  case "$$line" in *average=*ideal=*error=*) echo "$$line";; \
+	  case "$$line" in *average=*ideal=*error=*) echo "$$line"; cat build/sim/modulator.cpu;; \
 	    *) cat build/sim/modulator.log; echo "the modulator run gave no figures"; exit 1;; esac
 
 test:

@@ -5,6 +5,7 @@ import glob
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -140,9 +141,11 @@ def run_point(corner, temp, out):
     """Run the modulator bench at one point, then the same deck with halved tolerances."""
     folder = os.path.join(out, f"{corner}_{temp}")
     print(f"convergence: modulator at {corner}, {temp} C", flush=True)
+    start = children_cpu()
     subprocess.run(["signoff", "sim", "signoff/sorbit.toml", "modulator", "--corner", corner,
                     "--at", f"temp={temp}", "-j", "1", "--out", folder],
                    stdout=open(folder + ".log", "w"), stderr=subprocess.STDOUT)
+    reference_cpu = children_cpu() - start
     decks = glob.glob(os.path.join(folder, "spec", "modulator", "*", "run.sp"))
     if len(decks) != 1:
         raise MeasurementError(f"{folder}: expected one modulator deck, found {len(decks)}")
@@ -158,18 +161,19 @@ def run_point(corner, temp, out):
     with open(os.path.join(finer, "run.sp"), "w") as handle:
         handle.write(text)
     print(f"convergence: the same deck with {', '.join(names)} halved", flush=True)
+    start = children_cpu()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=finer,
                             stdout=open(os.path.join(finer, "run.log"), "w"), stderr=subprocess.STDOUT)
+    finer_cpu = children_cpu() - start
     if result.returncode != 0:
         raise MeasurementError(f"{finer}: ngspice exited with {result.returncode}")
-    return reference, finer, names
+    return reference, finer, names, reference_cpu, finer_cpu
 
 
-def cpu_seconds(directory):
-    """Total CPU time that ngspice reported in a run's log."""
-    text = open(os.path.join(directory, "run.log")).read()
-    match = re.findall(r"Total (?:elapsed|CPU) time[^=:]*[=:]\s*([0-9.]+)", text)
-    return float(match[-1]) if match else float("nan")
+def children_cpu():
+    """CPU seconds of every finished child process, the simulators included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):
@@ -188,13 +192,13 @@ def main(argv=None):
     try:
         if args.command == "point":
             os.makedirs(args.out, exist_ok=True)
-            reference, finer, names = run_point(args.corner, args.temp, args.out)
+            reference, finer, names, reference_cpu, finer_cpu = run_point(args.corner, args.temp, args.out)
             first = run_figures(reference, args.vdd)
             second = run_figures(finer, args.vdd)
             result = compare(first, second)
             result.update({"corner": args.corner, "temp": args.temp, "halved": names,
                            "rise_fall_ns": rise_fall(first), "rise_fall_finer_ns": rise_fall(second),
-                           "cpu_s": cpu_seconds(reference), "cpu_finer_s": cpu_seconds(finer)})
+                           "cpu_s": reference_cpu, "cpu_finer_s": finer_cpu})
             path = os.path.join(args.out, f"{args.corner}_{args.temp}.json")
             with open(path, "w") as handle:
                 json.dump(result, handle, indent=1)

@@ -82,3 +82,33 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - major
      - The chopping frequency stays at the sampling frequency, so the phases follow the halves of CLK. The port table sets a CLK duty cycle of 50 +- 0.3 %, which a flip-flop divider meets. The offset bench leaks up to 95 uV of residual per 1 % of duty error over 10 samples, from a raw offset of up to 4.7 mV.
      - Project row offset_duty: the offset bench with 30 mismatch samples at duty cycles of 49.7 and 50.3 %. The model at both limits waits for the model.
+   * - C1
+     - With ``chgtol=1e-13 xmu=0.45`` and the default trtol, a long implicit step held the StrongARM and the retiming flip-flop's master latch near their balance points: decisions came up to 77 ns after CLK, the flip-flop missed captures, and every change of tolerance changed the bitstream from the fourth bit.
+     - blocking
+     - The converter decks use ``chgtol=1e-15 trtol=1 xmu=0.45`` with KLU, chosen by convergence. With trtol 2 a 0.45 ns step across the start of CLKR flipped the flip-flop's slave latch before its clock moved, and falling D edges came 2 ns early (doc/notes/converter_options.md). The bitstream post script counts retiming misses and prints the latest latched decision after CLK (decision_ns).
+     - ``make convergence`` (doc/convergence.md): modulator runs at tt, -40 C and at fast_hot against the same decks with halved tolerances. Project rows retiming, retiming_temperatures and retiming_ends hold zero misses in every modulator and ends run.
+   * - C2
+     - A sign-off run cost about 148 CPU minutes, and options that resolve every decision cost about twice as much a run.
+     - major
+     - The replica bridges are solved at the operating point after the run instead of through the transient (19 %), the warm-up is 25 clocks instead of 60 (8 %), and KLU is used. Seven clock edges a period take 86 % of the time points, and device bypass and a longer maximum step both glitched D (doc/notes/converter_cpu_time.md).
+     - ``.ci/run`` prints the CPU time of every sign-off run. A modulator run still takes about 20 CPU minutes against 10, and the sign-off runs together exceed 150 CPU minutes: both stand in ``signoff/pending`` (modulator_cpu_time, signoff_cpu_budget).
+   * - C3
+     - The offset bench reported A - B under resistive feedback, so a DC current that the input chopper injects into the virtual grounds, which the converter integrates on C1, was not seen. Its source impedance was 42 kohm and its chopper phases were ideal pulses.
+     - minor
+     - The bench measures the average current into int1's input pins through zero-volt probes and adds it, times the bridge impedance, to A - B, with the bridge's own impedance and clkgen's phases.
+     - Rows offset and offset_duty (30 mismatch samples at tt), and the unit tests of the conversion with a known current.
+   * - C4
+     - The int1 and int2 block benches took IREF from an ideal 2 uA sink, while the bias cell gives 1.395 uA at slow_cold and 2.73 uA at fast_hot.
+     - major
+     - int1_loop, int2_loop and offset take IREF from the bias cell at each corner.
+     - Rows phase_margin_dm, phase_margin_cm and int2_phase_margin_cm at every corner.
+   * - C5
+     - With EN low, int1's CMFB reference divider drew 1.66 uA, and clkgen left PH2 high and gclkb stale while CLK was low. The 19 uA of the first converter was taken at an operating point.
+     - minor
+     - int1_core gained ENA and ENAB: a switch opens the divider, IREF is pulled to VDD, VBN to VSS, and the output-stage gates to their off rails. clkgen takes every analog clock to a defined state with EN low.
+     - Project row enable_off_current: the supply current from a transient at least 3 clocks after EN falls, at every corner.
+   * - C6
+     - ngspice drops the xhigh_po body coefficient, so at 85 C the ends bench's Rdac and trims read about 15 % high and int1 carried 9.8 uA instead of about 11.3 uA at fast_hot and mu = 0.85.
+     - minor
+     - The ends bench's bridge scales every xhigh_po length by the card's factor at the run temperature, and sizes its trims for the bridge ratio that follows, so the readout carries the card's currents at every corner without more converter runs.
+     - Rows function_corners and retiming_ends (ends bench at every corner), which print vg_peak_mv and vg_settled_mv.
