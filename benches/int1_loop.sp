@@ -4,8 +4,11 @@
 * supplies and bias
 vvdd VDD 0 {vdd}
 vvss VSS 0 0
-* 2 uA sink standing in for the bias cell's IREF1
-iref IREF VSS 2u
+* bias cell, enabled, its IREF1 through a probe
+xbias VDD VSS VDD IREF_BIAS IREF2 bias
+vprobe_iref IREF IREF_BIAS 0
+cwire_iref IREF VSS 10f
+cwire_iref2 IREF2 VSS 10f
 
 * chopper held in PH1
 vph1 PH1 0 {vdd}
@@ -39,7 +42,6 @@ icsn OUTNA xcore.cms dc 0 ac 0
 icsh 0 xcore.cms dc 0 ac 0
 
 * next stages as load: int2, and the comparator's feedforward pair with its clock held low
-iref2 IREF2 VSS 2u
 xint2 VDD VSS OUTP OUTN Y2P Y2N IREF2 int2
 xcomparator VDD VSS Y2N Y2P OUTN OUTP VSS VSS D DB BS comparator
 cd D VSS 200f
@@ -60,7 +62,9 @@ let vocm = (v(OUTP) + v(OUTN))/2
 let vod = v(OUTP) - v(OUTN)
 let vid = v(INP) - v(INN)
 print vg vocm vod vid v(xcore.x1) v(xcore.y1) v(xcore.tail) v(xcore.fa) v(xcore.na)
-let opok = (abs(vg - v(VDD)/2) lt 0.02) & (abs(vocm - v(VDD)/2) lt 0.3) & (abs(vod) lt 0.05)
+let iref_ua = 1e6*i(vprobe_iref)
+echo "iref_ua = $&iref_ua"
+let opok = (abs(vg - v(VDD)/2) lt 0.02) & (abs(vocm - v(VDD)/2) lt 0.3) & (abs(vod) lt 0.05) & (iref_ua gt 0.5)
 if opok
   echo operating point: converged with inputs and outputs near VDD/2
 else

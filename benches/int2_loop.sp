@@ -4,7 +4,13 @@ int2 common-mode loop with C2 and the comparator load
 vsup vdd 0 {vdd}
 vsupc vddc 0 {vdd}
 vgnd vss 0 0
-iref iref vss dc 2u
+
+* bias cell, enabled, its IREF2 through a probe
+xbias vdd vss vdd iref1 iref_bias bias
+vprobe_iref iref iref_bias 0
+cwire_iref iref vss 10f
+* int1's bias input diode on IREF1
+xmpref iref1 iref1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
 * int1 output common mode through its output resistance
 vcm cm vss {vdd/2}
@@ -30,7 +36,9 @@ set num_threads=1
 * check the operating point
 op
 let cm_out = (v(outp) + v(outn))/2
-let op_ok = abs(cm_out - v(cm)) lt 0.15 and abs(v(outp) - v(outn)) lt 0.05
+let iref_ua = 1e6*i(vprobe_iref)
+echo "iref_ua = $&iref_ua"
+let op_ok = abs(cm_out - v(cm)) lt 0.15 and abs(v(outp) - v(outn)) lt 0.05 and iref_ua gt 0.5
 echo "op_outp_v = $&v(outp)"
 echo "op_outn_v = $&v(outn)"
 let supply_ua = -vsup#branch*1e6

@@ -43,14 +43,16 @@ if abs(vbridge) gt 2.5
   echo "false operating point: A at $&vbridge V"
   quit 1
 end
-let idle_na = -1e9 * i(vsupply)
-echo "disabled supply current: $&idle_na nA at the operating point"
 
 * run past start-up, then average the supply current over whole clocks
 tran 5n $&tstop 0 20n
-meas tran supply_current avg i(vsupply) from=$&tfrom to=$&tstop
-meas tran supply_voltage avg v(vdd) from=$&tfrom to=$&tstop
-let power_uw = -1e6 * supply_current * supply_voltage
+
+* Integrate on the simulator's own time points: the avg measure misreads
+* waveforms whose time step changes at edges.
+let energy = integ(i(vsupply) * v(vdd))
+meas tran energy_from find energy at=$&tfrom
+meas tran energy_to find energy at=$&tstop
+let power_uw = -1e6 * (energy_to - energy_from)/(tstop - tfrom)
 echo "power_uw = $&power_uw"
 .endc
 .end

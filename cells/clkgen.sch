@@ -41,12 +41,20 @@ T {inv_1: 0.3 pF header gate, edge time not critical} 520 140 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlclkp_1.sym} 0 250 0 0 {name=XGATE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -90 240 0 0 {name=l15 lab=ck}
 C {lab_pin.sym} -90 260 0 0 {name=l16 lab=ENA}
-C {lab_pin.sym} 90 240 0 0 {name=l17 lab=CLKC}
-T {GCLK drives the comparator directly} -80 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 90 240 0 0 {name=l17 lab=gated_ck}
 C {sky130_stdcells/dlclkp_1.sym} 0 400 0 0 {name=XGATE2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -90 390 0 0 {name=l18 lab=ckb}
 C {lab_pin.sym} -90 410 0 0 {name=l19 lab=ENA}
-C {lab_pin.sym} 90 390 0 0 {name=l20 lab=gclkb}
+C {lab_pin.sym} 90 390 0 0 {name=l20 lab=gated_ckb}
+C {sky130_stdcells/and2_1.sym} 0 1000 0 0 {name=XANDC VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 980 0 0 {name=l48 lab=gated_ck}
+C {lab_pin.sym} -60 1020 0 0 {name=l49 lab=ENA}
+C {lab_pin.sym} 60 1000 0 0 {name=l50 lab=CLKC}
+T {A clock gate keeps its last state while its clock input stops high, so ENA gates both gated clocks again. With EN low every analog clock is then low whatever CLK does.} -80 1040 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 300 1000 0 0 {name=XANDB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 240 980 0 0 {name=l51 lab=gated_ckb}
+C {lab_pin.sym} 240 1020 0 0 {name=l52 lab=ENA}
+C {lab_pin.sym} 360 1000 0 0 {name=l53 lab=gclkb}
 C {sky130_fd_pr/res_xhigh_po.sym} 400 250 0 0 {name=RDLY W=1 L=76 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 220 0 0 {name=l21 lab=CLKC}
 C {lab_pin.sym} 400 280 0 0 {name=l22 lab=rdly}

@@ -2,11 +2,11 @@
 
 The clock generator is built from sky130_fd_sc_hd cells, with two kinds of kit devices for its delays: sky130_fd_pr__res_xhigh_po resistors and sky130_fd_pr__cap_mim_m3_1 capacitors. CLK enters through two inv_1 cells in series, the first giving the inverted clock and the second the buffered clock. EN is taken into two dfrtp_1 flip-flops clocked by the buffered CLK, with EN also on their reset pins, so the enable is released synchronously on a CLK rising edge and removed at once when EN falls. ENA is the Q output of the second flip-flop, and ENAB its complement through an inv_1 that also drives the bridge header gate.
 
-Two dlclkp_1 clock gates release the analog clocks, one on CLK and one on its complement. Each latches the enable while its own clock is low, so a gated clock can only start or stop on a whole pulse. The gate on CLK drives CLKC directly.
+Two dlclkp_1 clock gates release the analog clocks, one on CLK and one on its complement. Each latches the enable while its own clock is low, so a gated clock can only start on a whole pulse. A clock gate keeps its last state while its clock input is high, so each gate is followed by an and2_1 with ENA as its second input. The and2_1 after the gate on CLK drives CLKC, and the one after the gate on the inverted clock gives gclkb.
 
 CLKR is CLKC through an RC low-pass and a buf_1. CLKC drives a 161 kohm xhigh_po (1 um by 76 um) into a 206 fF MIM capacitor (10 um by 10 um) to VSS, so the time constant is 33 ns and the buf_1 switches about 22 ns after CLK rises at tt. The first stage of buf_1 is small (0.52 um NMOS, 0.79 um PMOS), which keeps the crowbar current during the slow RC edge low. ngspice drops the temperature coefficient of xhigh_po (about -2.5e-3/K), so every simulated RC delay below is too long by roughly 15 % at 85 C and too short by roughly 16 % at -40 C. Note that this moves the fast_hot CLKR delay from 16.3 ns to about 14 ns on silicon, which still clears the 12 ns that the comparator and its SR latch need.
 
-PH1B and PH2B come from a cross-coupled pair of nand2_1 gates. PH1B is the NAND of CLKC and a delayed copy of PH2B, and PH2B the NAND of the gated inverted clock and a delayed copy of PH1B. Each delayed copy is the complement through a 36 kohm xhigh_po (1 um by 17 um) into a 102 fF MIM capacitor (7 um by 7 um), a time constant of 3.7 ns. A phase can therefore begin only once the other phase's complement has been high for the RC delay. PH1 and PH2 are driven by inv_2 cells from PH1B and PH2B. About half of each gap comes from the RC and half from the nand2_1 edge into the 0.2 pF of chopper gates. With ENA low both gates hold their outputs low, so PH1, PH2, CLKC and CLKR are low and PH1B and PH2B are high.
+PH1B and PH2B come from a cross-coupled pair of nand2_1 gates. PH1B is the NAND of CLKC and a delayed copy of PH2B, and PH2B the NAND of the gated inverted clock and a delayed copy of PH1B. Each delayed copy is the complement through a 36 kohm xhigh_po (1 um by 17 um) into a 102 fF MIM capacitor (7 um by 7 um), a time constant of 3.7 ns. A phase can therefore begin only once the other phase's complement has been high for the RC delay. PH1 and PH2 are driven by inv_2 cells from PH1B and PH2B. About half of each gap comes from the RC and half from the nand2_1 edge into the 0.2 pF of chopper gates. With ENA low both and2_1 outputs are low whatever CLK does, so PH1, PH2, CLKC and CLKR are low and PH1B and PH2B are high. Note that EN falling now cuts a PH1, CLKC or CLKR pulse that is high at that moment.
 
 Because PH1 and PH2 are driven from their complements, each lags its complement by one inv_2 delay (0.7 ns to 3.9 ns over the corners below). The PMOS chopper switches of a phase therefore turn off and on before its NMOS switches. The break-before-make column in the results is measured from the later of the two turn-off edges of one phase to the earlier of the two turn-on edges of the other.
 
@@ -15,12 +15,13 @@ Because PH1 and PH2 are driven from their complements, each lags its complement 
 | XCKINV, XCKIN, XENAB | inv_1 | 3 x 2 |
 | XSYNC1, XSYNC2 | dfrtp_1 | 2 x 28 |
 | XGATE1, XGATE2 | dlclkp_1 | 2 x 20 |
+| XANDC, XANDB | and2_1 | 2 x 6 |
 | XNAND1, XNAND2 | nand2_1 | 2 x 4 |
 | XPH1, XPH2 | inv_2 | 2 x 4 |
 | XCLKR | buf_1 | 4 |
 | RDLY, RGAP1, RGAP2 | res_xhigh_po | |
 | CDLY, CGAP1, CGAP2 | cap_mim_m3_1 | |
-| Total | | 122 |
+| Total | | 134 |
 
 The previous clock generator used 82 clkdlybuf4s50_1 cells for the CLKR delay and the gaps and had 833 transistors.
 
@@ -42,6 +43,8 @@ Times are taken at VDD/2 from the written waveform, whose time step is at most 2
 | fast_hot, 1.98 V, 85 C | 5.10 | 5.06 | 3.68 | 0.66 | 16.3 | 0.68 to 1.38 | 3.48 |
 | ss, 1.98 V, -40 C | 8.50 | 8.49 | 6.14 | 0.83 | 27.0 | 0.96 to 2.35 | 2.83 |
 | ff, 1.62 V, 85 C | 6.32 | 6.26 | 4.36 | 0.83 | 18.4 | 1.10 to 1.90 | 1.89 |
+
+The results below were taken before the and2_1 gates were added. With them, a 12 us transient of clkgen alone (CLK behind 1 kohm, the same phase loads, nothing on CLKR) gave gaps of 7.37 and 7.26 ns at tt, 11.46 and 11.40 ns at slow_cold and 5.11 and 5.07 ns at fast_hot, within 0.1 ns of the same bench without them. CLKC followed CLK by 0.80, 1.31 and 0.65 ns, and CLKR by 22.5, 32.1 and 16.4 ns, which is 0.4 to 1.6 ns later than without the gates.
 
 At every corner and in both runs PH1 and PH2 were never both above 10 % of VDD, and every pulse of PH1, PH2, CLKC and CLKR, and every low pulse of PH1B and PH2B, was a full pulse (at least 987 ns wide). ENA rose on the second CLK rising edge after each EN rise and fell within 2 ns of each EN fall. In run b the PH1, CLKC and CLKR pulses that were high when EN fell at 12.4 us ran to their normal end, and no PH2 pulse followed. CLKR fell between 20 ns (fast_hot) and 47 ns (slow_cold) after CLK fell.
 
