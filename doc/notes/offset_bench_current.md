@@ -5,10 +5,12 @@ The offset bench holds int1 between a source network with the bridge's impedance
 | Figure | Meaning |
 |---|---|
 | vid_uv | average of A - B |
-| pin_current_pa | average current from A into the core's INP pin less that from B into INN, through zero-volt probes |
-| pin_offset_uv | pin_current_pa times the bridge impedance, 53.5 kohm |
+| pin_a_pa, pin_b_pa | average currents from A into the core's INP pin and from B into INN, through zero-volt probes |
+| pin_offset_uv | their difference times the bridge impedance, 53.5 kohm |
 | signed_offset_uv | vid_uv + pin_offset_uv |
 | offset_uv | its magnitude, judged by the rows offset and offset_duty |
+
+The deck prints the first three, and benches/offset.py, the bench's post script, converts them into the other three (tests/test_offset.py holds the conversion to a known current and sign).
 
 ## Why the pin current is added
 
@@ -26,7 +28,7 @@ The feedback resistors were 100 kohm (a 6 us time constant with C1), and A - B t
 
 The operating point is taken with EN low, and nodesets on the clock outputs guide it there. Without them gmin stepping drove one of clkgen's xhigh_po gap resistors out of the kit model's range ("out of range for ^"), which voids the run. Averages are integrals on the simulator's own time points (see measure_avg_time_step.md). One mismatch sample at duty 0.497 gave these figures against the number of settle clocks and the time step (reltol 1e-5, KLU):
 
-| Settle clocks | Window clocks | Maximum step | vid_uv | pin_current_pa |
+| Settle clocks | Window clocks | Maximum step | vid_uv | pin current difference (pA) |
 |---|---|---|---|---|
 | 12 | 6 | 10 ns | -13.537 | -7.93 |
 | 5 | 2 | 10 ns | -13.561 | -8.99 |
@@ -43,7 +45,7 @@ A reltol of 3e-5 moved the pin current by 4 pA. The bench runs 5 settle clocks, 
 
 Schematic, `signoff sim signoff/sorbit.toml offset --corner tt --samples 30 -j 1`, which runs the 30 samples of the offset row and the 60 of offset_duty:
 
-| Row | Worst offset_uv | Worst sample | vid_uv range | pin_current_pa range | pin_offset_uv range |
+| Row | Worst offset_uv | Worst sample | vid_uv range | pin current difference range (pA) | pin_offset_uv range |
 |---|---|---|---|---|---|
 | offset | 13.18 | 7 (vid -11.68, pin -1.50) | -11.68 to 8.57 | -37.4 to 44.3 | -2.00 to 2.37 |
 | offset_duty, duty 0.497 | 32.26 | 11 | -27.29 to 32.23 | -37.1 to 38.5 | -1.98 to 2.06 |
