@@ -378,19 +378,6 @@ C {lab_pin.sym} 1180 4600 0 0 {name=l249 sig_type=std_logic lab=DR}
 C {lab_pin.sym} 1220 4600 0 0 {name=l250 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 4630 0 0 {name=l251 sig_type=std_logic lab=DR}
 C {lab_pin.sym} 1220 4570 0 0 {name=l252 sig_type=std_logic lab=VDD}
-C {capa.sym} 1600 4600 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 4570 0 0 {name=l253 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1600 4630 0 0 {name=l254 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1640 4640 0 0 0 0.2 0.2 {}
-C {capa.sym} 0 4800 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 4770 0 0 {name=l255 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 0 4830 0 0 {name=l256 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 4800 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 4770 0 0 {name=l257 sig_type=std_logic lab=Y1}
-C {lab_pin.sym} 400 4830 0 0 {name=l258 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 4800 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 4770 0 0 {name=l259 sig_type=std_logic lab=Y2}
-C {lab_pin.sym} 800 4830 0 0 {name=l260 sig_type=std_logic lab=VSS}
 T {power-down with EN low} 2400 4300 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 4400 0 0 {name=MEND L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2380 4400 0 0 {name=l900 sig_type=std_logic lab=ENA}
