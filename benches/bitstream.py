@@ -62,20 +62,39 @@ def rising_edges(time, signal, threshold):
 
 
 def latest_decision(time, clock, decision, threshold, clocks):
-    """Longest delay from a CLK rising edge to the next change of the latched
+    """Longest delay from a CLK rising edge to a change of the latched
     decision, over the last clocks, in ns. A decision taken late is one that
-    the solver held near the latch's balance point."""
+    the solver held near the latch's balance point. Each change is timed from
+    the nearest rising edge, because a fast comparator, clocked from the
+    buffered CLK, can decide before CLK itself crosses mid-supply."""
     rises = rising_edges(time, clock, threshold)
-    if len(rises) < clocks:
-        raise MeasurementError(f"{len(rises)} rising clock edges, the check needs {clocks}")
+    if len(rises) < clocks + 1:
+        raise MeasurementError(f"{len(rises)} rising clock edges, the check needs {clocks + 1}")
     start = rises[-clocks]
     changes = np.sort(np.concatenate([rising_edges(time, decision, threshold),
                                       falling_edges(time, decision, threshold)]))
     changes = changes[changes >= start]
     if len(changes) == 0:
         return 0.0
-    before = rises[np.searchsorted(rises, changes, side="right") - 1]
-    return 1e9 * float(np.max(changes - before))
+    following = np.searchsorted(rises, changes)
+    before = rises[following - 1]
+    after = rises[np.minimum(following, len(rises) - 1)]
+    delay = np.where((after > changes) & (after - changes < changes - before), changes - after, changes - before)
+    return 1e9 * float(np.max(delay))
+
+
+def dac_glitches(time, clock, dac, threshold, clocks):
+    """Clocks, of the last, in which D crosses mid-supply more than once. A
+    retimed D moves once a clock at most, so a second crossing is a glitch of
+    the flip-flop, which the sampling at CLK falling does not see."""
+    rises = rising_edges(time, clock, threshold)
+    if len(rises) < clocks + 1:
+        raise MeasurementError(f"{len(rises)} rising clock edges, the check needs {clocks + 1}")
+    crossings = np.sort(np.concatenate([rising_edges(time, dac, threshold),
+                                        falling_edges(time, dac, threshold)]))
+    windows = rises[-clocks - 1:]
+    counts = np.diff(np.searchsorted(crossings, windows))
+    return int(np.count_nonzero(counts > 1))
 
 
 def sample_bits(time, clock, stream, threshold):
@@ -267,10 +286,11 @@ def bitstream_figures(directory, vdd, clocks, taps, bridge, includes=()):
     peak, settled = virtual_ground_swing(
         waves["time"], waves["clk"], waves["a"] - waves["b"], vdd / 2, clocks)
     decision = latest_decision(waves["time"], waves["clk"], waves["decision"], vdd / 2, clocks)
+    glitches = dac_glitches(waves["time"], waves["clk"], waves["d"], vdd / 2, clocks)
     return {"average": average, "ideal": ideal, "error": abs(average - ideal),
             "plain_average": float(np.mean(bits[len(bits) - clocks:])),
             "vg_peak_mv": peak, "vg_settled_mv": settled, "retiming_misses": misses,
-            "decision_ns": decision}
+            "decision_ns": decision, "dac_glitches": glitches}
 
 
 def main(argv, clocks=400, taps=200):
@@ -289,7 +309,7 @@ def main(argv, clocks=400, taps=200):
         print(f"post: {error}", file=sys.stderr)
         return 1
     for name in ("average", "ideal", "error", "plain_average", "vg_peak_mv", "vg_settled_mv",
-                 "retiming_misses", "decision_ns"):
+                 "retiming_misses", "decision_ns", "dac_glitches"):
         report(name, figures[name])
     return 0
 

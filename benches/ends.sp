@@ -29,10 +29,6 @@ cwire_db db 0 15f
 * mismatch does.
 .nodeset v(xreadout.xcomparator.q)={vdd} v(xreadout.xcomparator.qb)=0
 
-* With EN low, int1's current sinks and cascodes are off and NA and NB float,
-* which leaves the operating point to gmin stepping: give them their off level.
-.nodeset v(xreadout.xint1.xcore.na)=0 v(xreadout.xint1.xcore.nb)=0
-
 .control
 set num_threads=1
 save v(clk) v(bs) v(a) v(b) v(d) v(db) v(xreadout.xcomparator.q)

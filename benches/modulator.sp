@@ -21,10 +21,6 @@ xdut vdd 0 clk en bs sorbit
 * mismatch does.
 .nodeset v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0
 
-* With EN low, int1's current sinks and cascodes are off and NA and NB float,
-* which leaves the operating point to gmin stepping: give them their off level.
-.nodeset v(xdut.xreadout.xint1.xcore.na)=0 v(xdut.xreadout.xint1.xcore.nb)=0
-
 .control
 set num_threads=1
 save v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q)

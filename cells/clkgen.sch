@@ -55,11 +55,11 @@ C {sky130_stdcells/and2_1.sym} 300 1000 0 0 {name=XANDB VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 240 980 0 0 {name=l51 lab=gated_ckb}
 C {lab_pin.sym} 240 1020 0 0 {name=l52 lab=ENA}
 C {lab_pin.sym} 360 1000 0 0 {name=l53 lab=gclkb}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 250 0 0 {name=RDLY W=1 L=76 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=RDLY W=0.35 L=161 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 220 0 0 {name=l21 lab=CLKC}
 C {lab_pin.sym} 400 280 0 0 {name=l22 lab=rdly}
 C {lab_pin.sym} 380 250 0 0 {name=l23 lab=VSS}
-T {xhigh_po 1/76: 161 k, RC 33 ns for 22 ns at tt. ngspice drops the xhigh_po tc (-2.5e-3/K), so silicon at fast_hot is about 15 % shorter than simulated} 430 200 0 0 0.2 0.2 {}
+T {high_po 0.35/161: 161 k, RC 33 ns for 22 ns at tt. high_po, not xhigh_po: its tc (+0.5e-3/K) is simulated, and its plain body keeps gmin stepping in range with EN low} 430 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 380 0 0 {name=CDLY W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 350 0 0 {name=l24 lab=rdly}
 C {lab_pin.sym} 400 410 0 0 {name=l25 lab=VSS}
@@ -84,20 +84,20 @@ C {lab_pin.sym} 60 800 0 0 {name=l35 lab=PH2B}
 C {sky130_stdcells/inv_2.sym} 300 800 0 0 {name=XPH2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 260 800 0 0 {name=l36 lab=PH2B}
 C {lab_pin.sym} 340 800 0 0 {name=l37 lab=PH2}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 600 0 0 {name=RGAP1 W=1 L=17 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=RGAP1 W=0.35 L=35.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 570 0 0 {name=l38 lab=PH1B}
 C {lab_pin.sym} 600 630 0 0 {name=l39 lab=ph1b_late}
 C {lab_pin.sym} 580 600 0 0 {name=l40 lab=VSS}
-T {xhigh_po 1/17: 36 k, RC 3.7 ns plus nand2_1 edge into 0.2 pF gives the gap, tc dropped by ngspice} 630 560 0 0 0.2 0.2 {}
+T {high_po 0.35/35.3: 36 k, RC 3.7 ns plus nand2_1 edge into 0.2 pF gives the gap} 630 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 700 0 0 {name=CGAP1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 670 0 0 {name=l41 lab=ph1b_late}
 C {lab_pin.sym} 600 730 0 0 {name=l42 lab=VSS}
 T {mim 7/7: 102 fF, nand input negligible} 630 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 800 0 0 {name=RGAP2 W=1 L=17 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RGAP2 W=0.35 L=35.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 770 0 0 {name=l43 lab=PH2B}
 C {lab_pin.sym} 600 830 0 0 {name=l44 lab=ph2b_late}
 C {lab_pin.sym} 580 800 0 0 {name=l45 lab=VSS}
-T {xhigh_po 1/17: 36 k, RC 3.7 ns plus nand2_1 edge into 0.2 pF gives the gap, tc dropped by ngspice} 630 760 0 0 0.2 0.2 {}
+T {high_po 0.35/35.3: 36 k, RC 3.7 ns plus nand2_1 edge into 0.2 pF gives the gap} 630 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=CGAP2 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l46 lab=ph2b_late}
 C {lab_pin.sym} 600 930 0 0 {name=l47 lab=VSS}

@@ -421,3 +421,27 @@ C {lab_pin.sym} 3220 4600 0 0 {name=l925 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 4570 0 0 {name=l926 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 3220 4630 0 0 {name=l927 sig_type=std_logic lab=VSS}
 T {0.42/0.15: output NMOS gate low with EN low} 3240 4640 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 4800 0 0 {name=MEVN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 4800 0 0 {name=l928 sig_type=std_logic lab=ENAB}
+C {lab_pin.sym} 2420 4800 0 0 {name=l929 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 4770 0 0 {name=l930 sig_type=std_logic lab=VBNAB}
+C {lab_pin.sym} 2420 4830 0 0 {name=l931 sig_type=std_logic lab=VSS}
+T {0.42/0.15: class-AB NMOS gates low with EN low, no current to sink} 2440 4840 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 4800 0 0 {name=MEVP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 4800 0 0 {name=l932 sig_type=std_logic lab=ENA}
+C {lab_pin.sym} 2820 4800 0 0 {name=l933 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 4770 0 0 {name=l934 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 4830 0 0 {name=l935 sig_type=std_logic lab=VBPAB}
+T {0.42/0.15: class-AB PMOS gates high with EN low, no current to source} 2840 4840 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 4800 0 0 {name=MENA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 4800 0 0 {name=l936 sig_type=std_logic lab=ENAB}
+C {lab_pin.sym} 3220 4800 0 0 {name=l937 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 4770 0 0 {name=l938 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 3220 4830 0 0 {name=l939 sig_type=std_logic lab=VSS}
+T {0.42/0.15: NA held at VSS with EN low, no current to sink} 3240 4840 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 4800 0 0 {name=MENB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 4800 0 0 {name=l940 sig_type=std_logic lab=ENAB}
+C {lab_pin.sym} 3620 4800 0 0 {name=l941 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 4770 0 0 {name=l942 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3620 4830 0 0 {name=l943 sig_type=std_logic lab=VSS}
+T {0.42/0.15: NB held at VSS with EN low, no current to sink} 3640 4840 0 0 0 0.2 0.2 {}

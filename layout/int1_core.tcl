@@ -1,7 +1,9 @@
 # int1 core layout
 
-file mkdir build/layout
-cd build/layout
+# Write into a staging folder and move the files into build/layout at the end, so
+# that a simulation reading the cell while it is rebuilt still finds a whole cell.
+file mkdir build/layout/staging
+cd build/layout/staging
 foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
 
 # NMOS face the channel from below, PMOS from above. Every source, drain and gate
@@ -191,7 +193,7 @@ foreach spec {
     {nfetlvt 2.0 0.5 {VSS OUTP VSS OUTP} Y1 {VSS OUTN VSS OUTN} Y2}
     {nfetlvt 4.0 1.0 {DS CT} CMS {DR CT} VCM}
     {nfet 2.0 2.0 {CT VSS} VBN {CT VSS} VBN}
-    {nfet 0.42 0.15 {Y1 VSS} ENAB {Y2 VSS} ENAB}
+    {nfet 0.42 0.15 {Y1 VSS NA} ENAB {Y2 VSS NB} ENAB}
 } {
     lassign $spec type wf l colsLeft gateLeft colsRight gateRight
     set nCursor [pair $type $nmosTop $wf $l $colsLeft $gateLeft $colsRight $gateRight $nCursor 2]
@@ -289,6 +291,7 @@ foreach spec {
     {nfet 2.0 2.0 {VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL} VBN}
     {nfetlvt 2.0 1.0 {VBNAB NR} VBNAB}
     {nfetlvt 2.0 0.5 {NR VSS} NR}
+    {nfet 0.42 0.15 {VBNAB VSS} ENAB}
     {nfet 2.0 2.0 {VBPAB VSS} VBN}
     {nfet 1.0 0.15 {DIVF VSS} ENA}
 } {
@@ -398,6 +401,7 @@ foreach spec {
     {pfetlvt 2.0 2.0 {VBNAB VDD} IREF}
     {pfetlvt 4.0 1.0 {VBPAB PR} VBPAB}
     {pfetlvt 1.0 1.0 {PR VDD} PR}
+    {pfet 0.42 0.15 {VBPAB VDD} ENA}
     {pfetlvt 2.0 2.0 {VCI VDD} IREF}
 } {
     lassign $spec type wf l cols gate
@@ -525,10 +529,21 @@ foreach net $ports {
 }
 
 select top cell
-puts "int1_core: [llength $terminals] terminals, [llength $netsN] NMOS tracks, [llength $netsP] PMOS tracks"
 set scale [cif scale out]
 lassign [box values] llx lly urx ury
-puts [format "int1_core: %.1f x %.1f um" [expr {($urx - $llx) * $scale}] [expr {($ury - $lly) * $scale}]]
 save int1_core
 gds write int1_core.gds
+
+# move the new files into place and drop cells that are no longer written
+set written [glob *.mag *.gds]
+foreach name $written { file rename -force $name [file join .. $name] }
+foreach old [glob -nocomplain -directory .. *.mag *.gds] {
+    if {[file tail $old] ni $written} { file delete $old }
+}
+cd ..
+file delete staging
+
+# The size line is printed last, because make takes it as the sign that the files are in place.
+puts "int1_core: [llength $terminals] terminals, [llength $netsN] NMOS tracks, [llength $netsP] PMOS tracks"
+puts [format "int1_core: %.1f x %.1f um" [expr {($urx - $llx) * $scale}] [expr {($ury - $lly) * $scale}]]
 quit -noprompt

@@ -255,6 +255,39 @@ def test_latest_decision_is_the_longest_delay_after_clk():
     assert bitstream.latest_decision(time, clock, decision, 0.9, 4) == pytest.approx(60.0, abs=0.2)
 
 
+def test_decision_just_before_clk_crosses_mid_supply_is_not_late():
+    time = np.arange(0, 10e-6, 0.1e-9)
+    clock = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
+    clock[time < 1e-9] = 0.0
+    decision = np.zeros_like(time)
+    for start, delay, level in ((2e-6, -0.3e-9, 1.8), (4e-6, 0.7e-9, 0.0), (6e-6, 5e-9, 1.8)):
+        decision[time >= start + delay] = level
+    assert bitstream.latest_decision(time, clock, decision, 0.9, 4) == pytest.approx(5.0, abs=0.2)
+
+
+def glitch_waves(glitch_clocks):
+    time = np.arange(0, 12e-6, 0.1e-9)
+    clock = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
+    clock[time < 1e-9] = 0.0
+    dac = np.where(((time - 22e-9) % 4e-6) < 2e-6, 1.8, 0.0)
+    dac[time < 22e-9] = 0.0
+    for index in glitch_clocks:
+        late = (time > index * 2e-6 + 500e-9) & (time < index * 2e-6 + 502e-9)
+        dac[late] = 1.8 - dac[late]
+    return time, clock, dac
+
+
+def test_glitch_free_dac_counts_none():
+    time, clock, dac = glitch_waves([])
+    assert bitstream.dac_glitches(time, clock, dac, 0.9, 4) == 0
+
+
+def test_each_glitch_counts_once_and_only_in_the_window():
+    time, clock, dac = glitch_waves([1, 3, 4])
+    assert bitstream.dac_glitches(time, clock, dac, 0.9, 4) == 3
+    assert bitstream.dac_glitches(time, clock, dac, 0.9, 3) == 2
+
+
 def test_latest_decision_of_a_short_run_fails():
     time = np.arange(0, 3e-6, 1e-9)
     clock = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
