@@ -1,12 +1,12 @@
 # Clock generation
 
-The clock generator is built from sky130_fd_sc_hd cells, with two kinds of kit devices for its delays: sky130_fd_pr__res_xhigh_po resistors and sky130_fd_pr__cap_mim_m3_1 capacitors. CLK enters through two inv_1 cells in series, the first giving the inverted clock and the second the buffered clock. EN is taken into two dfrtp_1 flip-flops clocked by the buffered CLK, with EN also on their reset pins, so the enable is released synchronously on a CLK rising edge and removed at once when EN falls. ENA is the Q output of the second flip-flop, and ENAB its complement through an inv_1 that also drives the bridge header gate.
+The clock generator is built from sky130_fd_sc_hd cells, with two kinds of kit devices for its delays: sky130_fd_pr__res_high_po resistors and sky130_fd_pr__cap_mim_m3_1 capacitors. CLK enters through two inv_1 cells in series, the first giving the inverted clock and the second the buffered clock. EN is taken into two dfrtp_1 flip-flops clocked by the buffered CLK, with EN also on their reset pins, so the enable is released synchronously on a CLK rising edge and removed at once when EN falls. ENA is the Q output of the second flip-flop, and ENAB its complement through an inv_1 that also drives the bridge header gate.
 
 Two dlclkp_1 clock gates release the analog clocks, one on CLK and one on its complement. Each latches the enable while its own clock is low, so a gated clock can only start on a whole pulse. A clock gate keeps its last state while its clock input is high, so each gate is followed by an and2_1 with ENA as its second input. The and2_1 after the gate on CLK drives CLKC, and the one after the gate on the inverted clock gives gclkb.
 
-CLKR is CLKC through an RC low-pass and a buf_1. CLKC drives a 161 kohm xhigh_po (1 um by 76 um) into a 206 fF MIM capacitor (10 um by 10 um) to VSS, so the time constant is 33 ns and the buf_1 switches about 22 ns after CLK rises at tt. The first stage of buf_1 is small (0.52 um NMOS, 0.79 um PMOS), which keeps the crowbar current during the slow RC edge low. ngspice drops the temperature coefficient of xhigh_po (about -2.5e-3/K), so every simulated RC delay below is too long by roughly 15 % at 85 C and too short by roughly 16 % at -40 C. Note that this moves the fast_hot CLKR delay from 16.3 ns to about 14 ns on silicon, which still clears the 12 ns that the comparator and its SR latch need.
+CLKR is CLKC through an RC low-pass and a buf_1. CLKC drives a 161 kohm high_po (0.35 um by 161 um) into a 206 fF MIM capacitor (10 um by 10 um) to VSS, so the time constant is 33 ns and the buf_1 switches about 22 ns after CLK rises at tt. The first stage of buf_1 is small (0.52 um NMOS, 0.79 um PMOS), which keeps the crowbar current during the slow RC edge low. The delays first used xhigh_po (1 um by 76 um and 1 um by 17 um). ngspice drops that body's temperature coefficient (about -2.5e-3/K), so the simulated delays were about 15 % off at the hot and cold corners, and its behavioural body, driven far out of range while gmin stepping looked for the operating point with EN low, voided converter runs with an ngspice error. The high_po body is a plain resistor whose small coefficient (+0.5e-3/K) ngspice keeps. The delay figures below were taken with the xhigh_po resistors, which had the same resistance at tt and 27 C.
 
-PH1B and PH2B come from a cross-coupled pair of nand2_1 gates. PH1B is the NAND of CLKC and a delayed copy of PH2B, and PH2B the NAND of the gated inverted clock and a delayed copy of PH1B. Each delayed copy is the complement through a 36 kohm xhigh_po (1 um by 17 um) into a 102 fF MIM capacitor (7 um by 7 um), a time constant of 3.7 ns. A phase can therefore begin only once the other phase's complement has been high for the RC delay. PH1 and PH2 are driven by inv_2 cells from PH1B and PH2B. About half of each gap comes from the RC and half from the nand2_1 edge into the 0.2 pF of chopper gates. With ENA low both and2_1 outputs are low whatever CLK does, so PH1, PH2, CLKC and CLKR are low and PH1B and PH2B are high. Note that EN falling now cuts a PH1, CLKC or CLKR pulse that is high at that moment.
+PH1B and PH2B come from a cross-coupled pair of nand2_1 gates. PH1B is the NAND of CLKC and a delayed copy of PH2B, and PH2B the NAND of the gated inverted clock and a delayed copy of PH1B. Each delayed copy is the complement through a 36 kohm high_po (0.35 um by 35.3 um) into a 102 fF MIM capacitor (7 um by 7 um), a time constant of 3.7 ns. A phase can therefore begin only once the other phase's complement has been high for the RC delay. PH1 and PH2 are driven by inv_2 cells from PH1B and PH2B. About half of each gap comes from the RC and half from the nand2_1 edge into the 0.2 pF of chopper gates. With ENA low both and2_1 outputs are low whatever CLK does, so PH1, PH2, CLKC and CLKR are low and PH1B and PH2B are high. Note that EN falling now cuts a PH1, CLKC or CLKR pulse that is high at that moment.
 
 Because PH1 and PH2 are driven from their complements, each lags its complement by one inv_2 delay (0.7 ns to 3.9 ns over the corners below). The PMOS chopper switches of a phase therefore turn off and on before its NMOS switches. The break-before-make column in the results is measured from the later of the two turn-off edges of one phase to the earlier of the two turn-on edges of the other.
 
@@ -19,7 +19,7 @@ Because PH1 and PH2 are driven from their complements, each lags its complement 
 | XNAND1, XNAND2 | nand2_1 | 2 x 4 |
 | XPH1, XPH2 | inv_2 | 2 x 4 |
 | XCLKR | buf_1 | 4 |
-| RDLY, RGAP1, RGAP2 | res_xhigh_po | |
+| RDLY, RGAP1, RGAP2 | res_high_po | |
 | CDLY, CGAP1, CGAP2 | cap_mim_m3_1 | |
 | Total | | 134 |
 

@@ -34,7 +34,7 @@ The share of one block in the device evaluation was measured by adding a second,
 | bridge | 5 | 4 | 1 % |
 | two replica bridges (taken out of the transient) | 10 | 8 | 19 % of the whole run (30 clocks) |
 
-Replacing clkgen's three xhigh_po delay resistors by res_high_po changed the load time per iteration by 2 %, so clkgen keeps them.
+Replacing clkgen's three xhigh_po delay resistors by res_high_po changed the load time per iteration by only 2 %. clkgen uses res_high_po now all the same, for its simulated temperature coefficient and its plain body (clkgen_design.md).
 
 ## What was cut
 
