@@ -85,7 +85,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - C1
      - With ``chgtol=1e-13 xmu=0.45`` and the default trtol, a long implicit step held the StrongARM and the retiming flip-flop's master latch near their balance points: decisions came up to 77 ns after CLK, the flip-flop missed captures, and every change of tolerance changed the bitstream from the fourth bit.
      - blocking
-     - The converter decks use ``chgtol=1e-15 trtol=1 xmu=0.45`` with KLU, chosen by convergence. With trtol 2 a 0.45 ns step across the start of CLKR flipped the flip-flop's slave latch before its clock moved, and falling D edges came 2 ns early (doc/notes/converter_options.md). The bitstream post script counts retiming misses and prints the latest latched decision after CLK (decision_ns).
+     - The converter decks use ``chgtol=5e-16 trtol=0.5 xmu=0.45`` with KLU, chosen by convergence. With trtol 2 a 0.45 ns step across the start of CLKR flipped the flip-flop's slave latch before its clock moved, and falling D edges came 2 ns early. With trtol 1 the same flip left a 1.4 ns glitch on D in about one clock of a hundred at fast_hot (doc/notes/converter_options.md). The bitstream post script counts retiming misses and D glitches (dac_glitches) and prints the latest latched decision after CLK (decision_ns).
      - ``make convergence`` (doc/convergence.md): modulator runs at tt, -40 C and at fast_hot against the same decks with halved tolerances. Project rows retiming, retiming_temperatures and retiming_ends hold zero misses in every modulator and ends run.
    * - C2
      - A sign-off run cost about 148 CPU minutes, and options that resolve every decision cost about twice as much a run.
