@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and again by a second reading of the plan against the specification. Each finding below is a failing case worked through the plan, with its severity, the fix, and the test or run that covers it. A covering test that belongs to a part not built yet says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and arithmetic, and again by a second reading of the plan against the specification (R and S cases). The first converter was then reviewed by reading its netlists, benches and notes and by short runs of its decks (C cases). Each finding below is a failing case, with its severity, the fix, and the test or run that covers it. A covering test that belongs to a part not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - With the SR latch driving the DAC, each edge lands after the comparator's input-dependent resolution time, about 9.5 mK after the fit.
      - major
      - A kit flip-flop (dfxbp_1) clocked about 20 ns after CLK rises retimes the decision, and its Q and Q_N drive D, DB and BS through equal drivers. A first cut with one flip-flop on each latch output gave D and DB equal in some clocks (doc/notes/comparator_retiming_split.md).
-     - A scratch comparator bench at slow_cold with inputs of 1, 10 and 300 mV of each sign: the D crossing moved by 0.1 ps (rising) and 0.4 ps (falling), while rising edges came 134 ps after falling ones, which the complementary DAC is relied on to cancel. It was run with the two-flip-flop cut and is not in CI. The bitstream post fails a run where D and DB agree or D differs from BS, and project row retiming counts the clocks where D differs from the latched decision.
+     - Project row comparator_timing (benches/comparator_timing.sp, slow_cold): the comparator with clkgen's clocks and the bridge's DAC switches as load, inputs of 1, 10 and 300 mV of each sign. The spread of the D crossing is 0.71 ps rising and 0.59 ps falling, against 25 ps, and D rises 542 ps later than it falls for every input, which the complementary DAC cancels to first order (doc/notes/comparator_timing_bench.md). The planted fault circuit_d_from_latch (D from the latch) reads 350 ps there. The retiming rows count the clocks where D differs from the latched decision.
    * - R4
      - The decimator sampled BS on the edge that launches it, so slow decisions were counted a clock late.
      - major
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - Every transistor run sat at mu 0.46 to 0.54 because ngspice drops the xhigh_po coefficient, so the range ends were never simulated.
      - major
      - The converter is split into bridge and readout, and the ends bench drives the readout from the bridge with kit trim resistors that set mu to 0.15 or 0.85.
-     - Row function_corners (ends bench) at every corner. The crossings run waits for corner closure.
+     - Row function_corners (ends bench) at every corner, with the bench bridge at the card's xhigh_po coefficient (case C6). ``make crossings`` (doc/crossings.md) runs each block's shortest bench at ss, -40 C and 1.98 V, at ff, 85 C and 1.62 V, and with the passives against the transistors. The ends bench is too long for that run.
    * - R7
      - The range arithmetic held Rdac fixed, although it is the same xhigh_po type as Rn.
      - minor
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - An output chopper at the high-impedance outputs is a switched-capacitor load that limits the gain to 60 to 65 dB.
      - minor
      - The output choppers first sat at the folding nodes. To chop the cascodes as well (case S2), both output choppers were moved to the cascode drains, which are high-impedance nodes. The Miller capacitors load those nodes at the chopping frequency, and a scratch transient with the choppers running gave 84 dB of gain against 80 dB held still.
-     - Not built yet: a committed transient gain bench of int1 with the choppers running. The scratch figure above is not in CI.
+     - Project row int1_chopped_gain (benches/int1_gain.sp, every corner, extracted core): 87.3 dB at tt, 82.6 dB at slow_cold and 70.2 dB at fast_hot against 70 dB. With the chopper held in one phase fast_hot gives 71.8 dB, so the amplifier's own gain sets it there, not the chopper load. The crossing ff, 85 C, 1.62 V reads 68.6 dB and stands in ``signoff/pending`` (int1_chopped_gain_crossing).
    * - R9
      - The quantization line of the noise budget was 2 to 3 times low.
      - minor
