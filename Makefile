@@ -74,6 +74,7 @@ layout-png: layout
 # Option convergence of the converter deck: each point runs the modulator bench,
 # then the same deck with its tolerances halved, and compares bits and D edges.
 CONVERGENCE := build/convergence/tt_-40.json build/convergence/fast_hot_85.json
+.PHONY: $(CONVERGENCE)
 
 convergence: netlist $(CONVERGENCE)
 	$(PYTHON) benches/convergence.py table doc/convergence.md $(CONVERGENCE)

@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -137,21 +138,29 @@ def halve_tolerances(text):
     return "\n".join(lines), found
 
 
-def run_point(corner, temp, out):
-    """Run the modulator bench at one point, then the same deck with halved tolerances."""
+def run_point(corner, temp, out, polls=600):
+    """Run the modulator bench at one point and, beside it, the same deck with
+    halved tolerances, started as soon as signoff has written the deck."""
     folder = os.path.join(out, f"{corner}_{temp}")
     print(f"convergence: modulator at {corner}, {temp} C", flush=True)
     start = children_cpu()
-    subprocess.run(["signoff", "sim", "signoff/sorbit.toml", "modulator", "--corner", corner,
-                    "--at", f"temp={temp}", "-j", "1", "--out", folder],
-                   stdout=open(folder + ".log", "w"), stderr=subprocess.STDOUT)
-    reference_cpu = children_cpu() - start
-    decks = glob.glob(os.path.join(folder, "spec", "modulator", "*", "run.sp"))
+    reference_log = open(folder + ".log", "w")
+    reference_run = subprocess.Popen(
+        ["signoff", "sim", "signoff/sorbit.toml", "modulator", "--corner", corner,
+         "--at", f"temp={temp}", "-j", "1", "--out", folder],
+        stdout=reference_log, stderr=subprocess.STDOUT)
+
+    # wait for the deck, a poll a second
+    decks = []
+    for _ in range(polls):
+        decks = glob.glob(os.path.join(folder, "spec", "modulator", "*", "run.sp"))
+        if decks or reference_run.poll() is not None:
+            break
+        time.sleep(1)
     if len(decks) != 1:
+        reference_run.wait()
         raise MeasurementError(f"{folder}: expected one modulator deck, found {len(decks)}")
     reference = os.path.dirname(decks[0])
-    if not os.path.isfile(os.path.join(reference, "bitstream.dat")):
-        raise MeasurementError(f"{reference}: the run wrote no bitstream")
 
     finer = folder + "_finer"
     os.makedirs(finer, exist_ok=True)
@@ -161,13 +170,16 @@ def run_point(corner, temp, out):
     with open(os.path.join(finer, "run.sp"), "w") as handle:
         handle.write(text)
     print(f"convergence: the same deck with {', '.join(names)} halved", flush=True)
-    start = children_cpu()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=finer,
-                            stdout=open(os.path.join(finer, "run.log"), "w"), stderr=subprocess.STDOUT)
-    finer_cpu = children_cpu() - start
-    if result.returncode != 0:
-        raise MeasurementError(f"{finer}: ngspice exited with {result.returncode}")
-    return reference, finer, names, reference_cpu, finer_cpu
+    finer_run = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=finer,
+                                 stdout=open(os.path.join(finer, "run.log"), "w"), stderr=subprocess.STDOUT)
+    reference_run.wait()
+    finer_code = finer_run.wait()
+    cpu = children_cpu() - start
+    if finer_code != 0:
+        raise MeasurementError(f"{finer}: ngspice exited with {finer_code}")
+    if not os.path.isfile(os.path.join(reference, "bitstream.dat")):
+        raise MeasurementError(f"{reference}: the run wrote no bitstream")
+    return reference, finer, names, cpu
 
 
 def children_cpu():
@@ -192,13 +204,13 @@ def main(argv=None):
     try:
         if args.command == "point":
             os.makedirs(args.out, exist_ok=True)
-            reference, finer, names, reference_cpu, finer_cpu = run_point(args.corner, args.temp, args.out)
+            reference, finer, names, cpu = run_point(args.corner, args.temp, args.out)
             first = run_figures(reference, args.vdd)
             second = run_figures(finer, args.vdd)
             result = compare(first, second)
             result.update({"corner": args.corner, "temp": args.temp, "halved": names,
                            "rise_fall_ns": rise_fall(first), "rise_fall_finer_ns": rise_fall(second),
-                           "cpu_s": reference_cpu, "cpu_finer_s": finer_cpu})
+                           "cpu_s": cpu})
             path = os.path.join(args.out, f"{args.corner}_{args.temp}.json")
             with open(path, "w") as handle:
                 json.dump(result, handle, indent=1)
@@ -224,8 +236,8 @@ def write_table(output, results):
         "",
         "| Corner | Temperature (C) | Halved | First 30 bits agree | Bits agree up to | D edge shift (ns) "
         "| Average | Average, halved | Difference | Retiming misses | D rise / fall after CLK (ns) "
-        "| CPU (s) | CPU, halved (s) | Converged |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| CPU of both runs (min) | Converged |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         rise, fall = result["rise_fall_ns"]
@@ -234,7 +246,7 @@ def write_table(output, results):
             f"| {'yes' if result['first_bits_agree'] else 'no'} | {result['bits_agree_up_to']} "
             f"| {result['edge_shift_ns']:.3f} | {result['average']:.5f} | {result['average_finer']:.5f} "
             f"| {result['average_difference']:.1e} | {result['misses']} / {result['misses_finer']} "
-            f"| {rise:.2f} / {fall:.2f} | {result['cpu_s']:.0f} | {result['cpu_finer_s']:.0f} "
+            f"| {rise:.2f} / {fall:.2f} | {result['cpu_s'] / 60:.0f} "
             f"| {'yes' if result['converged'] else 'no'} |")
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
