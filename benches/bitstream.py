@@ -206,18 +206,24 @@ def replica_deck(run_deck, replica, cells):
     return "\n".join(lines[:starts[0]] + [f".include {cells}", replica] + tail + [".end", ""])
 
 
-def replica_currents(text):
-    """The four replica currents that a replica deck printed as name = value."""
-    currents = {}
-    for name in REPLICA_CURRENTS:
-        found = re.findall(rf"(?m)^replica_{name}\s*=\s*(\S+)\s*$", text)
+def printed_values(text, names):
+    """Values that a deck printed once each as name = value."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
         if len(found) != 1:
-            raise MeasurementError(f"the replica deck printed replica_{name} {len(found)} times")
+            raise MeasurementError(f"the deck printed {name} {len(found)} times")
         try:
-            currents[name] = float(found[0])
+            values[name] = float(found[0])
         except ValueError:
-            raise MeasurementError(f"replica_{name} is not a number: {found[0]}")
-    return currents
+            raise MeasurementError(f"{name} is not a number: {found[0]}")
+    return values
+
+
+def replica_currents(text):
+    """The four replica currents that a replica deck printed."""
+    values = printed_values(text, [f"replica_{name}" for name in REPLICA_CURRENTS])
+    return {name: values[f"replica_{name}"] for name in REPLICA_CURRENTS}
 
 
 def replica_differences(directory, bridge, includes=()):

@@ -1,8 +1,10 @@
 """Residual offset seen by the converter"""
 
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bitstream import MeasurementError, printed_values  # noqa: E402
 
 # The bridge's source impedance at each virtual ground: Rp, Rn and Rdac in parallel.
 BRIDGE_OHMS = 53.5e3
@@ -10,23 +12,10 @@ BRIDGE_OHMS = 53.5e3
 NAMES = ("vid_uv", "pin_a_pa", "pin_b_pa")
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def averages(text):
     """The averages that the offset deck printed: A - B in uV, and the currents
     from A and B into int1's input pins in pA."""
-    found = {}
-    for name in NAMES:
-        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
-        if len(values) != 1:
-            raise MeasurementError(f"the offset deck printed {name} {len(values)} times")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise MeasurementError(f"{name} is not a number: {values[0]}")
-    return found
+    return printed_values(text, NAMES)
 
 
 def converter_offset(vid_uv, pin_a_pa, pin_b_pa, ohms=BRIDGE_OHMS):
