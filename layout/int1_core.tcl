@@ -335,8 +335,13 @@ foreach x [list [expr {$ringLeft + 1.0}] [expr {$ringRight - 1.0}]] {
 # Nets of one row take the tracks nearest that row and nets of both rows the middle
 # of the channel, which keeps verticals short. Within a group the tracks go in the
 # order of their terminals along the row, so X1 and X2 (and Y1 and Y2) lie far apart.
+# The chopper inputs take the tracks next to the NMOS row and the chopper phases the
+# far end of their group: a phase track beside GP or GN couples its edges into one
+# input only, and the input chopper turns that charge into a DC input current.
+set quietNets {GP GN INP INN}
+set phaseNets {PH1 PH2}
 proc byPlace {side nets others} {
-    global terminals
+    global terminals quietNets phaseNets
     set keyed {}
     foreach net $nets {
         set sum 0.0
@@ -350,6 +355,8 @@ proc byPlace {side nets others} {
         }
         set shared [expr {[lsearch -exact $others $net] >= 0}]
         set group [expr {$side eq "n" ? $shared : 1 - $shared}]
+        if {$side eq "n" && [lsearch -exact $quietNets $net] >= 0} { set group -1 }
+        if {$side eq "n" && [lsearch -exact $phaseNets $net] >= 0} { set group 0.5 }
         lappend keyed [list $net [expr {$group * 1000.0 + $sum / $count}]]
     }
     set ordered {}
