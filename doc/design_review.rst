@@ -95,8 +95,8 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - C3
      - The offset bench reported A - B under resistive feedback, so a DC current that the input chopper injects into the virtual grounds, which the converter integrates on C1, was not seen. Its source impedance was 42 kohm and its chopper phases were ideal pulses.
      - minor
-     - The bench measures the average current into int1's input pins through zero-volt probes and adds it, times the bridge impedance, to A - B, with the bridge's own impedance and clkgen's phases.
-     - Rows offset and offset_duty (30 mismatch samples at tt), and the unit tests of the conversion with a known current.
+     - The bench measures the average current into int1's input pins through zero-volt probes and adds it, times the bridge impedance, to A - B, with the bridge's own impedance and clkgen's phases. On the first drawn core the PH2 track ran beside GP (3.1 fF against 0.3 fF to GN), and the input chopper turned that coupling into 2.26 nA of DC input current, about 320 uV in every sample. The layout script now keeps the chopper phases' tracks away from the chopper inputs (doc/notes/int1_core_clock_coupling.md).
+     - Rows offset and offset_duty (30 mismatch samples at tt, extracted core), and the unit tests of the conversion with a known current (tests/test_offset.py).
    * - C4
      - The int1 and int2 block benches took IREF from an ideal 2 uA sink, while the bias cell gives 1.395 uA at slow_cold and 2.73 uA at fast_hot.
      - major
