@@ -28,7 +28,7 @@ clean:
 # exit status only says whether the run itself gave its figures.
 sim: netlist
 	@mkdir -p build/sim
-	@echo "modulator at tt, 27 C (about 20 CPU minutes)"
+	@echo "modulator at tt, 27 C (about 40 CPU minutes)"
 	@$(PYTHON) benches/cpu_time.py build/sim/modulator.cpu \
 	  signoff sim signoff/sorbit.toml modulator --corner tt --at temp=27 -j 1 --out build/sim/modulator \
 	  > build/sim/modulator.log 2>&1; \

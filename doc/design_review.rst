@@ -91,7 +91,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - A sign-off run cost about 148 CPU minutes, and options that resolve every decision cost about twice as much a run.
      - major
      - The replica bridges are solved at the operating point after the run instead of through the transient (19 %), the warm-up is 25 clocks instead of 60 (8 %), and KLU is used. Seven clock edges a period take 86 % of the time points, and device bypass and a longer maximum step both glitched D (doc/notes/converter_cpu_time.md).
-     - ``.ci/run`` prints the CPU time of every sign-off run. A modulator run still takes about 20 CPU minutes against 10, and the sign-off runs together exceed 150 CPU minutes: both stand in ``signoff/pending`` (modulator_cpu_time, signoff_cpu_budget).
+     - ``.ci/run`` prints the CPU time of every sign-off run. A converter run still takes 35 to 42 CPU minutes against 10, and the sign-off runs together exceed 150 CPU minutes: both stand in ``signoff/pending`` (modulator_cpu_time, signoff_cpu_budget).
    * - C3
      - The offset bench reported A - B under resistive feedback, so a DC current that the input chopper injects into the virtual grounds, which the converter integrates on C1, was not seen. Its source impedance was 42 kohm and its chopper phases were ideal pulses.
      - minor

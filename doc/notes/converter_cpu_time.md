@@ -1,10 +1,10 @@
 # CPU time of a converter run
 
-Options that resolve every comparator and flip-flop decision (converter_options.md) cost about 1.4 times the time points of the first converter's options. This note records where a converter run spends its time and what was cut.
+Options that resolve every comparator and flip-flop decision (converter_options.md) cost several times the time points of the first converter's options. This note records where a converter run spends its time and what was cut.
 
 ## By event
 
-The time points of the modulator run at tt and 27 C (`make sim`, 427 clocks, 202,843 accepted points) were counted by their place in the clock period, over the clocks after the first 25. ngspice's rusage of the 40-clock option runs gives about 5 Newton iterations a point and 75 % of the CPU time in device evaluation (matrix load), so the points stand for the CPU time.
+The time points of a modulator run at tt and 27 C (`make sim` with chgtol 1e-15 and trtol 1, 427 clocks, 202,843 accepted points) were counted by their place in the clock period, over the clocks after the first 25. ngspice's rusage of the 40-clock option runs gives about 5 Newton iterations a point and 75 % of the CPU time in device evaluation (matrix load), so the points stand for the CPU time.
 
 | Event, time after CLK rises | Points a clock | Share |
 |---|---|---|
@@ -48,4 +48,4 @@ Two more cuts were tried and dropped. A maximum step of 200 ns instead of 50 ns 
 
 ## Where it stands
 
-One modulator run of 425 clocks at tt and 27 C still takes about 20 CPU minutes with the converged options (the figure of the last modulator run is printed in its log by `rusage`), against the 10 CPU minutes of the plan. A sign-off run simulates the converter twelve times: the modulator at tt for -40, 27 and 85 C, at the three corners for the agreement row (the tt run at 27 C twice, because signoff keeps a row with a temperature apart from one without), and the ends bench at two values of mu at three corners. Both stand in `signoff/pending`.
+With trtol 1 one modulator run of 425 clocks at tt and 27 C took about 20 CPU minutes. The options that the decks use now (chgtol 5e-16, trtol 0.5, converter_options.md) take about 1.4 times the time points, and in the CI run of commit f382e85 each converter run took 35 to 42 CPU minutes (ngspice process times, sampled while twelve simulations shared eight cores), against the 10 CPU minutes of the plan. A sign-off run simulates the converter twelve times: the modulator at tt for -40, 27 and 85 C, at the three corners for the agreement row (the tt run at 27 C twice, because signoff keeps a row with a temperature apart from one without), and the ends bench at two values of mu at three corners. Both stand in `signoff/pending`.

@@ -26,6 +26,10 @@ Every run below is the modulator deck at tt and -40 C with the replica bridges t
 
 These 40-clock runs at tt and -40 C pointed to `chgtol=1e-15 trtol=1 xmu=0.45`. Whole runs then showed that it still steps over the flip-flop now and then. In the ends run at fast_hot and mu = 0.85 (425 clocks, extracted int1 core) D fell for 1.4 ns and came back in 4 clocks in which it should have stayed high, always 15.4 ns after CLK rose, as CLKR began to rise. Saving the flip-flop's nodes in an 89-clock run of the same deck showed the slave latch flipping within one 0.26 ns step while the flip-flop's internal clock had not moved, and the slave taking its right value back once CLKR switched it. The same 89 clocks with chgtol 5e-16 and trtol 0.5 gave no glitch and the same 89 bits. The sampling at CLK falling does not see such a glitch, so the bitstream post script counts clocks in which D crosses mid-supply more than once (dac_glitches) beside the retiming misses.
 
-The converter decks therefore use `chgtol=5e-16 trtol=0.5 xmu=0.45 klu` with a 50 ns maximum step (benches/converter_options.inc), about 1.4 times the time points of trtol 1. `make convergence` repeats the proof on whole 425-clock runs at tt and -40 C and at fast_hot, with the tolerances halved, and compares the first 30 bits, the D edge times in those clocks (within 0.1 ns) and the sinc2 average of the last 400 clocks (within 2e-4). Its table is doc/convergence.md.
+The converter decks therefore use `chgtol=5e-16 trtol=0.5 xmu=0.45 klu` with a 50 ns maximum step (benches/converter_options.inc), about 1.4 times the time points of trtol 1.
+
+## The whole-run proof
+
+`make convergence` ran its tt, -40 C point on commit f382e85 (the final circuit, with the extracted int1 core): the modulator bench with these options against the same deck with chgtol 2.5e-16 and trtol 0.25, 425 clocks each. Neither run had a retiming miss or a D glitch, and the sinc2 averages of the last 400 clocks agree within 2.5e-5 (0.46465 against 0.46468, limit 2e-4). The first 30 bits do not all agree: the runs part at clock 22, and the D edges of the halved run come 0.28 ns later, rising and falling alike (21.44 and 21.06 ns after CLK against 21.71 and 21.34 ns). A shift common to both edges is the CLKR delay, the crossing of clkgen's 33 ns RC ramp by its buffer, which tighter tolerances move by about 1 %. The complementary DAC cancels a common shift to first order, which the averages bear out, but the criterion of 0.1 ns is not met, so the options stand in `signoff/pending` as not yet proven (converter_options_convergence). The fast_hot point was started and stopped unfinished to leave the machine to the CI run. Both runs together took 87 CPU minutes at tt. `make convergence` repeats the proof on whole 425-clock runs at tt and -40 C and at fast_hot, with the tolerances halved, and compares the first 30 bits, the D edge times in those clocks (within 0.1 ns) and the sinc2 average of the last 400 clocks (within 2e-4). Its table is doc/convergence.md, and its last run is described at the end of this note.
 
 Device bypass skips a transistor's evaluation while its voltages barely move, which cut the CPU time by a fifth, but it left D at 0.9 V for a nanosecond within 30 clocks, so it is not used. A larger maximum step saves little, because most time points are taken at the clock edges (doc/notes/converter_cpu_time.md).
