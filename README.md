@@ -22,38 +22,47 @@ The target is 5 mK rms in a 10 ms conversion from -40 to 85 C on a 1.62 to 1.98 
                                                chopper phases, CLKR (RC delay)
 ```
 
-The converter is the bridge and the readout. Every analog block is a transistor-level xschem schematic, and the upper levels (int1, readout, sorbit) are SPICE. No layout is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+The converter is the bridge and the readout. Every analog block is a transistor-level xschem schematic, and the upper levels (int1, readout, sorbit) are SPICE. The int1 core (the amplifier with its choppers, without the 60 pF integrating capacitors) is drawn by a Magic script, and every bench simulates it extracted from that layout, with capacitance only. The other blocks are simulated from their schematics with estimated wire loads.
+
+![int1 core layout](doc/int1_core_layout.png)
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/sorbit.toml` as `.ci/run` calls it, at the locked corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low).
+Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit f382e85 (`signoff run` on signoff/sorbit.toml and signoff/int1_core.toml, read from their run folders), with the int1 core extracted from its layout and every other block from its schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The converter runs use the options of benches/converter_options.inc, whose proof by `make convergence` is not complete yet (doc/convergence.md and `signoff/pending`). Every converter run had zero retiming misses and zero D glitches, and every latched decision came within 1.8 ns of CLK.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: sinc2 average against the ideal average, whole converter | at most 0.01 | 0.0025 (27 C), 0.00002 (85 C), 0.0064 (-40 C) | | | met |
-| function_corners: readout at mu = 0.15 and 0.85 | at most 0.01 | 0.00079, 0.00045 | 0.00053, 0.00025 | 0.00056, 0.00005 | met |
-| offset: residual offset of int1, 30 mismatch samples | at most 50 uV | 14.2 uV worst | | | met |
-| offset_duty: the same at 49.7 and 50.3 % CLK duty cycle (project row) | at most 50 uV | 32.0 uV worst | | | met |
-| phase_margin_dm: int1 differential loop | at least 55 deg | 86.8 | 79.0 | 77.0 | met |
-| phase_margin_cm: int1 common-mode loop | at least 55 deg | 72.5 | 72.9 | 69.9 | met |
-| int2_phase_margin_cm: int2 common-mode loop | at least 45 deg | 81.8 | 84.4 | 78.6 | met |
-| startup: EN rising to every bias current within 1 % | at most 50 us | 4.4 | 8.2 | 4.4 | met |
-| power: supply power at 1.8 V and 27 C | at most 250 uW | 131.6 | 108.4 | 169.3 | met |
-| retiming: clocks where the retimed DAC state is not the comparator's decision (project row) | 0 of 400 | 13 (27 C), 0 (85 C), 95 (-40 C) | 75 | 90 | pending |
-| resolution, readout_error, range_low, range_high, agreement | | | | | pending: the model is not built yet |
-| decimator_bench, decimator_reset, decimator_flow rows | | | | | pending: the decimator is not built yet |
+| function_typical: sinc2 average against the ideal, whole converter | at most 0.01 | 1.50e-05 (-40 C), 2.86e-05 (27 C), 8.15e-06 (85 C) |  |  | met |
+| function_corners: readout at mu = 0.15 and 0.85, card currents | at most 0.01 | 1.91e-05, 1.12e-05 | 4.67e-05, 3.74e-05 | 7.35e-05, 3.93e-05 | met |
+| retiming: retiming misses in the modulator runs (project row; D glitches beside it) | 0 of 400 | 0 (0 glitches) | 0 (0 glitches) | 0 (0 glitches) | met |
+| retiming_temperatures: the same at -40, 27 and 85 C (project row) | 0 of 400 | 0 (0), 0 (0), 0 (0) |  |  | met |
+| retiming_ends: the same in the ends runs (project row) | 0 of 400 | 0 (0), 0 (0) | 0 (0), 0 (0) | 0 (0), 0 (0) | met |
+| offset: residual offset of int1 from the bridge impedance, 30 mismatch samples | at most 50 uV | 20.9 uV worst of 30 |  |  | met |
+| offset_duty: the same at 49.7 and 50.3 % CLK duty (project row) | at most 50 uV | 49.1 uV (0.497), 24.0 uV (0.503) |  |  | met |
+| phase_margin_dm: int1 differential loop, extracted core | at least 55 deg | 81.2 | 70.5 | 78.1 | met |
+| phase_margin_cm: int1 common-mode loop, extracted core | at least 55 deg | 64.6 | 69.3 | 58.3 | met |
+| int2_phase_margin_cm: int2 common-mode loop | at least 45 deg | 81.9 | 83.7 | 79.8 | met |
+| startup: EN rising to every bias current within 1 % | at most 50 us | 4.43 | 8.15 | 4.32 | met |
+| power: supply power at 1.8 V and 27 C | at most 250 uW | 122.9 | 106.5 | 145.9 | met |
+| enable_off_current: supply current with EN low, from a transient (project row) | at most 1 uA | 0.204 | 0.112 | 0.473 | met |
+| comparator_timing: spread of the D crossing over inputs of 1 to 300 mV (project row) | at most 25 ps |  | 1.06 |  | met |
+| int1_chopped_gain: int1 gain with its choppers running, extracted core (project row) | at least 70 dB | 82.0 | 86.7 | 70.1 | met |
 
-The function rows are met with the retiming misses present: at tt and -40 C the retimed D disagreed with the comparator's decision in 95 of the 400 clocks, and the error of 0.0064 there includes their effect. Their cause is in the simulation of the kit flip-flop and is described under retiming in `signoff/pending`.
+The ends bench scales every xhigh_po length of its bridge by the card's temperature factor at the run temperature, because ngspice drops that coefficient, so the readout there carries the card's DAC and bridge currents. The modulator bench reads the converter's own bridge as ngspice simulates it, which keeps mu between 0.46 and 0.54.
 
-The modulator and ends benches also print the virtual-ground swing: vg_settled_mv is the largest A - B a quarter period after CLK falls, and vg_peak_mv includes the transient after each DAC edge, where A - B swings to about 100 to 130 mV for some 40 ns while int1's output stage takes up the new current.
+The modulator and ends benches also print the virtual-ground swing: vg_settled_mv is the largest A - B a quarter period after CLK falls, and vg_peak_mv includes the transient after each DAC edge.
 
 | Run | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| modulator, mu near 0.5: settled A - B | 1.7 mV (27 C), 1.8 mV (85 C), 1.9 mV (-40 C) | 1.7 mV | 219 mV, a retiming episode (about 2 mV elsewhere in the run) |
-| ends, mu = 0.15: settled A - B | 112 mV, a retiming episode | 2.8 mV | 3.3 mV |
-| ends, mu = 0.85: settled A - B | 2.9 mV | 2.7 mV | 5.0 mV |
+| modulator, mu near 0.5 | 1.9 mV (121 mV peak) at -40 C, 1.7 mV (121 mV peak) at 27 C, 1.9 mV (123 mV peak) at 85 C | 1.8 mV (124 mV peak) | 2.5 mV (135 mV peak) |
+| ends, mu = 0.15 | 2.8 mV (111 mV peak) | 2.4 mV (98 mV peak) | 4.0 mV (142 mV peak) |
+| ends, mu = 0.85 | 2.9 mV (110 mV peak) | 2.4 mV (97 mV peak) | 4.0 mV (143 mV peak) |
 
-Near mu = 0.5, int1 holds the virtual grounds within the 2 mV it was designed for. At the ends of the range it does not: the settled swing is 2.7 to 5.0 mV, and at fast_hot with mu = 0.15 it is 3.3 mV in a run with no retiming miss, so this is int1's own shortfall. It stands in `signoff/pending` as int1_virtual_ground_ends. Where the retiming flip-flop misses a decision for several clocks, int1 is driven toward its rail (up to 282 mV of A - B at fast_hot), and in that run the loop recovered within two clocks of the flip-flop following again.
+int1 was designed to hold the settled virtual grounds within 2 mV. It does near mu = 0.5 at tt and slow_cold, but not at fast_hot or at the ends of the range with the card's currents, which stands in `signoff/pending` as int1_virtual_ground_ends. The function errors of those runs stay below 8e-5 of mu.
+
+The drawn core (signoff/int1_core.toml) passes DRC in KLayout and Magic, matches the schematic in LVS, and holds phase_margin_dm on its extracted netlist: phase_margin_dm reads 81.2, 70.5 and 78.1 degrees at tt, slow_cold and fast_hot (pm_cm 64.6, 69.3 and 58.3 in the same decks), the cell is 342.9 by 102.8 um (35,248 um2), and its extracted wiring is 1,281 fF. The planted layout fault (an output chopper gate on the wrong phase) is caught by LVS.
+
+`signoff run signoff/sorbit.toml` ended SIGNOFF OPEN with 15 of its 25 rows met. The other ten (resolution, readout_error, range_low, range_high, agreement and the five decimator rows) wait for the model and the decimator and stand in `signoff/pending`, with the figures that are still missed. Every converter error is below 8e-5 of mu since the layout fix of doc/notes/int1_core_clock_coupling.md. Before it, the drawn core's chopper-phase coupling read as 320 uV of offset and 3.5e-4 of mu in every run.
 
 ## Ports
 
@@ -62,32 +71,41 @@ Near mu = 0.5, int1 holds the virtual grounds within the 2 mV it was designed fo
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 | CLK | input | 500 kHz, duty cycle 50 +- 0.3 % (a flip-flop divider meets it), edges under 5 ns |
-| EN | input | high runs the converter, low removes the bias currents and stops the analog clocks |
+| EN | input | high runs the converter, low removes every bias current and holds every analog clock in its off state |
 | BS | output | bitstream, one bit for each CLK period, updated about 20 ns after CLK rises; sample it on CLK falling |
 
-The chopper phases follow the halves of CLK, so a duty-cycle error d leaves about 2d times int1's raw offset (up to 4.7 mV over 30 mismatch samples) as residual offset. Hold the duty cycle within the tolerance above.
+The chopper phases follow the halves of CLK, so a duty-cycle error d leaves about 2d times int1's raw offset as residual offset. Hold the duty cycle within the tolerance above. With EN low the integrating capacitors keep their charge, and the loop recovers within about 10 clocks of the next enable.
 
 ## Building and testing
 
-You need xschem, ngspice and the SKY130 PDK under `PDK_ROOT`, which the machine provides, and `signoff`, the project's sign-off command. A release needs the last line of `signoff run signoff/sorbit.toml` to read SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need xschem, ngspice, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`, which the machine provides, and `signoff`, the project's sign-off command. A release needs the last line of every `signoff run` to read SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-    make          # netlist every schematic and run the converter at tt
-    make check    # unit tests, then signoff run on every configuration in signoff/
+    make                # netlists, the int1 core layout, and the converter once at tt and 27 C
+    make check          # unit tests, then signoff run on every configuration in signoff/
 
-`make` prints the sinc2-weighted bitstream average over 400 clocks, the ideal average from the replica bridges and their difference (`error`). CI runs `.ci/run`, which installs what it uses, calls `make check` and prints `signoff/pending`.
+`make` prints the sinc2-weighted bitstream average over 400 clocks, the ideal average from the replica bridges, their difference (`error`), the retiming misses and the CPU time of the run. It exits 0 whenever the run gave its figures. Judging the rows is the work of `make check`. CI runs `.ci/run`, which installs what it uses, calls `make check`, prints `signoff/pending` and the CPU time of every sign-off run.
 
-### Notes on CI
+These recorded runs stay outside CI:
 
-`signoff run` simulates the modulator bench at six points (tt at -40, 27 and 85 C for function_typical, and the three corners for agreement, which stays pending until the model exists) and the ends bench at six (two values of mu at three corners). One modulator run of 460 clocks took about 13 minutes at tt and 27 C, 15 minutes at slow_cold and 19 minutes at tt and -40 C (wall time of a run that had a core of its own, which is close to its CPU time), against the plan's 5 minutes. It stands in `signoff/pending` as modulator_cpu_time. On 8 cores the spec check of the sign-off run took 26 minutes (1582 s), and the whole of `.ci/run` about 29 minutes. The converter decks share their options and stimulus (benches/converter_options.inc and benches/converter_stimulus.inc): the trapezoidal rule is damped slightly (`xmu=0.45`) and the charge tolerance is 0.1 pC. The reasons are in doc/notes/converter_sim_time.md and doc/notes/comparator_retiming_capture.md.
+| Target | What it runs | Record |
+|---|---|---|
+| `make convergence` | the modulator bench at tt, -40 C and at fast_hot, then the same decks with every tolerance halved | doc/convergence.md, generated (its last run holds the tt point only) |
+| `make crossings` | each block's shortest bench at ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss with res and cap low; ff with res and cap high | doc/crossings.md, generated |
+| `make layout-png` | the picture of the int1 core layout | doc/int1_core_layout.png |
 
-With EN low, the converter still draws 19 uA at the operating point (power bench, tt). That is listed in `signoff/pending` as enable_off_current.
+The CPU table of a converter run (by event and by block) is in doc/notes/converter_cpu_time.md, and the choice of the converter options in doc/notes/converter_options.md.
+
+### CPU time
+
+One converter run of 425 clocks takes about 35 to 42 CPU minutes with the options of benches/converter_options.inc, against the 10 of the plan, and `signoff run signoff/sorbit.toml` simulates the converter twelve times. The CI run above spent 455 CPU minutes in its sign-off runs (printed at the end of `.ci/run`), which is over the plan's 150 CPU minutes: it took about 93 minutes on 8 cores, which it shared with two convergence runs and the crossings run for part of the time, and a machine with 2 cores would not finish it within two hours. Both stand in `signoff/pending`, and doc/notes/converter_cpu_time.md says where the time goes.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells and the SPICE upper levels (int1, readout, sorbit) |
-| benches | ngspice decks and the bitstream measurement |
-| signoff | the sign-off configuration, the copied limits file and the pending list |
-| tests | unit tests of the measurement code and their cases |
-| doc | design review table and design notes |
+| layout | the Magic script that draws the int1 core, and its picture generator |
+| benches | ngspice decks, the bitstream, offset and convergence measurements, the crossings run |
+| signoff | the sign-off configurations, the copied limits files and the pending list |
+| tests | unit tests of the measurement code, their cases, and the planted faults |
+| doc | design review table, generated tables, design notes and the layout picture |
