@@ -26,7 +26,7 @@ CORNERS = [
 # one run's output
 
 def test_figures_and_row_of_a_met_run():
-    result = crossings.parse_sim(read_case("crossings_met.log"), "int2_loop", "ss_res_cap_low")
+    result = crossings.parse_sim(read_case("crossings_met.txt"), "int2_loop", "ss_res_cap_low")
     assert result["figures"]["pm_cm_deg"] == "79.449"
     assert result["figures"]["ugf_khz"] == "164.73"
     assert result["rows"] == {"int2_phase_margin_cm": "met on the schematic: 79.4489 deg (at least 45)"}
@@ -34,7 +34,7 @@ def test_figures_and_row_of_a_met_run():
 
 
 def test_failed_run_keeps_its_error_and_verdict():
-    result = crossings.parse_sim(read_case("crossings_failed.log"), "int2_loop", "ff_res_cap_high")
+    result = crossings.parse_sim(read_case("crossings_failed.txt"), "int2_loop", "ff_res_cap_high")
     assert result["figures"] == {}
     assert result["error"].startswith("ngspice: exit code 1")
     assert result["rows"]["int2_phase_margin_cm"].startswith("not measured")
@@ -42,7 +42,7 @@ def test_failed_run_keeps_its_error_and_verdict():
 
 def test_output_of_another_corner_is_refused():
     with pytest.raises(SimOutputError):
-        crossings.parse_sim(read_case("crossings_met.log"), "int2_loop", "ff_res_cap_high")
+        crossings.parse_sim(read_case("crossings_met.txt"), "int2_loop", "ff_res_cap_high")
 
 
 def test_empty_output_is_refused():
@@ -52,7 +52,7 @@ def test_empty_output_is_refused():
 
 def test_garbled_figure_is_refused():
     with pytest.raises(SimOutputError):
-        crossings.parse_sim(read_case("crossings_garbled.log"), "int2_loop", "ss_res_cap_low")
+        crossings.parse_sim(read_case("crossings_garbled.txt"), "int2_loop", "ss_res_cap_low")
 
 
 # configuration
@@ -75,8 +75,8 @@ def int2_line(markdown, what):
 
 def test_each_result_lands_under_its_corner_in_both_orders():
     results = {
-        ("int2_loop", "ss_res_cap_low"): crossings.parse_sim(read_case("crossings_met.log"), "int2_loop", "ss_res_cap_low"),
-        ("int2_loop", "ff_res_cap_high"): crossings.parse_sim(read_case("crossings_failed.log"), "int2_loop", "ff_res_cap_high"),
+        ("int2_loop", "ss_res_cap_low"): crossings.parse_sim(read_case("crossings_met.txt"), "int2_loop", "ss_res_cap_low"),
+        ("int2_loop", "ff_res_cap_high"): crossings.parse_sim(read_case("crossings_failed.txt"), "int2_loop", "ff_res_cap_high"),
     }
     line = int2_line(crossings.table(results, CORNERS, "commit abc1234"), "figure pm_cm_deg")
     assert line.split(" | ")[3] == "79.449"
@@ -87,7 +87,7 @@ def test_each_result_lands_under_its_corner_in_both_orders():
 
 
 def test_row_verdicts_and_missing_runs_are_shown():
-    results = {("int2_loop", "ss_res_cap_low"): crossings.parse_sim(read_case("crossings_met.log"), "int2_loop", "ss_res_cap_low")}
+    results = {("int2_loop", "ss_res_cap_low"): crossings.parse_sim(read_case("crossings_met.txt"), "int2_loop", "ss_res_cap_low")}
     markdown = crossings.table(results, CORNERS, "commit abc1234")
     line = int2_line(markdown, "row int2_phase_margin_cm")
     assert "met on the schematic: 79.4489 deg (at least 45)" in line
