@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 .PHONY: all netlist sim check test signoff clean convergence
 
-all: netlist layout sim
+all: netlist layout decimator sim
 
 netlist: $(NETLISTS)
 
@@ -39,6 +39,14 @@ sim: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
+# sinc2 decimator: the Icarus benches, then the flow on sky130hd (about 4 CPU minutes)
+.PHONY: decimator
+decimator:
+	@echo "decimator: Icarus benches"
+	@$(PYTHON) benches/decimator.py build/decimator/bench
+	@echo "decimator: OpenROAD flow on sky130hd"
+	@$(PYTHON) benches/decimator_flow.py build/decimator/flow
+
 # unit tests, then every configuration in signoff/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -54,6 +62,12 @@ signoff: netlist layout
 	done
 
 check: test signoff
+
+# datasheet curves from the spec folder of a sign-off run
+.PHONY: plots
+plots:
+	@[ -n "$(SPEC)" ] || { echo "name the spec folder of a sign-off run: make plots SPEC=build/signoff/sorbit/spec"; exit 1; }
+	$(PYTHON) doc/plots.py $(SPEC) --source "$(SPEC)"
 
 # int1 core layout and its picture
 .PHONY: layout layout-png

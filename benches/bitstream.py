@@ -8,6 +8,13 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model.loop import average_for_currents  # noqa: E402
+from model.sinc2 import ModelError  # noqa: E402
+
+# bridge impedance at the virtual grounds, Rp, Rn and Rdac in parallel
+BRIDGE_CONDUCTANCE = 1 / 53.5e3
+
 
 class MeasurementError(Exception):
     pass
@@ -97,6 +104,22 @@ def dac_glitches(time, clock, dac, threshold, clocks):
     return int(np.count_nonzero(counts > 1))
 
 
+def edge_delays(time, clock, signal, threshold, clocks):
+    """Earliest and latest crossing of a signal after the CLK rising edge
+    before it, over the last clocks, in ns. The decimator samples BS on CLK
+    falling, so these bound its input timing."""
+    rises = rising_edges(time, clock, threshold)
+    if len(rises) < clocks + 1:
+        raise MeasurementError(f"{len(rises)} rising clock edges, the delay needs {clocks + 1}")
+    crossings = np.sort(np.concatenate([rising_edges(time, signal, threshold),
+                                        falling_edges(time, signal, threshold)]))
+    crossings = crossings[crossings >= rises[-clocks - 1]]
+    if len(crossings) == 0:
+        raise MeasurementError("the signal never crosses mid-supply in the window")
+    delays = crossings - rises[np.searchsorted(rises, crossings, side="right") - 1]
+    return 1e9 * float(np.min(delays)), 1e9 * float(np.max(delays))
+
+
 def sample_bits(time, clock, stream, threshold):
     """Sample the bitstream on every falling clock edge, as the decimator does."""
     edges = falling_edges(time, clock, threshold)
@@ -165,6 +188,16 @@ def ideal_average(difference_high, difference_low):
 
 
 REPLICA_CURRENTS = ("a_high", "b_high", "a_low", "b_low")
+
+
+def model_average(difference_high, difference_low, clocks, warmup, taps):
+    """The loop model's sinc2 average for the replica currents of a run, over
+    the same clocks as the run's own average."""
+    try:
+        return average_for_currents(difference_high, difference_low, BRIDGE_CONDUCTANCE,
+                                    clocks=clocks, warmup=warmup, taps=taps)
+    except ModelError as error:
+        raise MeasurementError(f"the model gave no average: {error}")
 
 
 def replica_circuit(bridge, includes=()):
@@ -289,14 +322,18 @@ def bitstream_figures(directory, vdd, clocks, taps, bridge, includes=()):
     average = sinc2_average(bits[len(bits) - clocks:], taps)
     high, low = replica_differences(directory, bridge, includes)
     ideal = ideal_average(high, low)
+    modelled = model_average(high, low, clocks, len(bits) - clocks, taps)
     peak, settled = virtual_ground_swing(
         waves["time"], waves["clk"], waves["a"] - waves["b"], vdd / 2, clocks)
     decision = latest_decision(waves["time"], waves["clk"], waves["decision"], vdd / 2, clocks)
     glitches = dac_glitches(waves["time"], waves["clk"], waves["d"], vdd / 2, clocks)
+    bs_earliest, bs_latest = edge_delays(waves["time"], waves["clk"], waves["bs"], vdd / 2, clocks)
     return {"average": average, "ideal": ideal, "error": abs(average - ideal),
+            "model_average": modelled, "agreement": abs(average - modelled),
             "plain_average": float(np.mean(bits[len(bits) - clocks:])),
             "vg_peak_mv": peak, "vg_settled_mv": settled, "retiming_misses": misses,
-            "decision_ns": decision, "dac_glitches": glitches}
+            "decision_ns": decision, "dac_glitches": glitches,
+            "bs_delay_min_ns": bs_earliest, "bs_delay_max_ns": bs_latest}
 
 
 def main(argv, clocks=400, taps=200):
@@ -314,8 +351,8 @@ def main(argv, clocks=400, taps=200):
     except MeasurementError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
-    for name in ("average", "ideal", "error", "plain_average", "vg_peak_mv", "vg_settled_mv",
-                 "retiming_misses", "decision_ns", "dac_glitches"):
+    for name in ("average", "ideal", "error", "model_average", "agreement", "plain_average", "vg_peak_mv", "vg_settled_mv",
+                 "retiming_misses", "decision_ns", "dac_glitches", "bs_delay_min_ns", "bs_delay_max_ns"):
         report(name, figures[name])
     return 0
 

@@ -138,6 +138,21 @@ def halve_tolerances(text):
     return "\n".join(lines), found
 
 
+def simulator_environment(folder):
+    """Environment in which ngspice starts as signoff starts it.
+
+    signoff gives ngspice a start-up file of its own (for SKY130 the HSPICE
+    compatibility mode), in the spice folder of its output. A deck run without
+    it takes other time steps, so the halved deck must run with it too.
+    """
+    init = os.path.abspath(os.path.join(folder, "spice"))
+    if not os.path.isfile(os.path.join(init, ".spiceinit")):
+        raise MeasurementError(f"{init}: signoff wrote no .spiceinit for ngspice")
+    environment = dict(os.environ)
+    environment["SPICE_USERINIT_DIR"] = init
+    return environment
+
+
 def run_point(corner, temp, out, polls=600):
     """Run the modulator bench at one point and, beside it, the same deck with
     halved tolerances, started as soon as signoff has written the deck."""
@@ -170,7 +185,7 @@ def run_point(corner, temp, out, polls=600):
     with open(os.path.join(finer, "run.sp"), "w") as handle:
         handle.write(text)
     print(f"convergence: the same deck with {', '.join(names)} halved", flush=True)
-    finer_run = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=finer,
+    finer_run = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=finer, env=simulator_environment(folder),
                                  stdout=open(os.path.join(finer, "run.log"), "w"), stderr=subprocess.STDOUT)
     reference_run.wait()
     finer_code = finer_run.wait()

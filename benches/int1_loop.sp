@@ -108,6 +108,7 @@ let dm_db = db(ac2.tdm)
 let cm_db = db(tcm)
 let dm_pm = 180 + 180/pi*cph(ac2.tdm)
 let cm_pm = 180 + 180/pi*cph(tcm)
+wrdata int1_loop_ac.dat dm_db dm_pm cm_db cm_pm
 meas ac ugf_dm when dm_db=0 fall=last
 meas ac ugf_cm when cm_db=0 fall=last
 meas ac phase_dm find dm_pm at=ugf_dm

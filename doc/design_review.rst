@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - A single-stage int1 must steer its input pair by the whole DAC and bridge current (up to 10 uA a side), so the virtual grounds move 20 to 30 mV, differently in the two DAC states, and mu is off by 2e-3 to 6e-3.
      - blocking
      - int1 is two-stage: a folded-cascode first stage with the lvt pair, a class-AB output stage that carries the C1 current, and Miller capacitors, so the pair sees about Cc/C1 of the node current.
-     - The ends and modulator benches print vg_settled_mv, the largest A - B a quarter period after CLK falls, and vg_peak_mv, the peak including the DAC-edge transient (row function_corners and function_typical). Near mu = 0.5 the settled swing is 1.7 to 1.9 mV at tt and slow_cold, within 2 mV. At the range ends it is 2.7 to 5.0 mV, so R1's 2 mV is not held there yet (pending int1_virtual_ground_ends). The peak is about 100 to 130 mV for some 40 ns after each DAC edge (see S3). The model's int1 transfer at three temperatures waits for the model.
+     - The ends and modulator benches print vg_settled_mv, the largest A - B a quarter period after CLK falls, and vg_peak_mv, the peak including the DAC-edge transient (row function_corners and function_typical). Near mu = 0.5 the settled swing is 1.7 to 1.9 mV at tt and slow_cold, within 2 mV. At the range ends it is 2.7 to 5.0 mV, so R1's 2 mV is not held there yet (pending int1_virtual_ground_ends). The peak is about 100 to 130 mV for some 40 ns after each DAC edge (see S3). The model takes int1's large-signal transfer (A - B against the output current into C1, up to 12 uA) at -40, 27 and 85 C at each corner.
    * - R2
      - The readout-error row could not fail: within a corner only the resistors moved with temperature, and a first-order fit removes every constant.
      - major
      - The model takes offset, int1 transfer, switch resistance and DAC edge timing at -40, 27 and 85 C.
-     - Not built yet: a model unit test with an injected curved offset drift, and ``make linearity``. Both wait for the model (pending ``model``).
+     - ``tests/test_model_figures.py``: an offset drift of 50, 0 and 50 uV at -40, 27 and 85 C raises readout_error by the computed residual (about 43 mK as simulated). The model bench (model/blocks.py) takes the bridge, int1's transfer, gain, noise, offset samples and DAC edge charge at -40, 27 and 85 C at each corner. ``make linearity`` is not built yet (pending ``model_linearity``).
    * - R3
      - With the SR latch driving the DAC, each edge lands after the comparator's input-dependent resolution time, about 9.5 mK after the fit.
      - major
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - The decimator sampled BS on the edge that launches it, so slow decisions were counted a clock late.
      - major
      - BS comes from the retiming flip-flop and is sampled on CLK falling. The bitstream measurement samples on CLK falling too.
-     - ``tests/test_bitstream.py`` (samples fall half a period after the launching edge). The routed decimator's setup and hold against the BS delay wait for the decimator.
+     - ``tests/test_bitstream.py`` (samples fall half a period after the launching edge). The modulator and ends benches print bs_delay_min_ns and bs_delay_max_ns over the last 400 clocks. The decimator's SDC (flow/constraint.sdc) holds BS to its delay after CLK rising in the modulator runs at slow_cold (29.8 to 29.9 ns) and fast_hot (17.4 ns), and rows decimator_setup_slack and decimator_hold_slack judge the routed decimator against it at the slow and fast corners with a 5 % derate (bench decimator_flow).
    * - R5
      - The first codes after EN held half a window and start-up bits, and an asynchronous EN could cut clock pulses.
      - major
-     - EN is synchronised by two flip-flops, a glitch-free clock gate releases the analog clocks, and the decimator holds reset for 64 clocks and masks the first READY.
-     - The startup bench with EN off and on at an arbitrary CLK phase. The Icarus test of READY and the first CODE waits for the decimator.
+     - EN is synchronised by two flip-flops, a glitch-free clock gate releases the analog clocks, and the decimator holds its filter clear until clock 64 after EN (62 clocks after its own synchronised enable, so that the first READY comes at clock 5064 with bits 64 to 5063) and masks the first, half-window output.
+     - The startup bench with EN off and on at an arbitrary CLK phase. Row decimator_bench (benches/decimator.py, Icarus): streams of the loop model at five values of mu, ones and zeros, EN rising at seven CLK phases, READY low until clock 5064 and every code against ``model.sinc2``. Row decimator_reset: no unknown output bit after EN is first low. The planted fault logic_window_short (a window one clock short) fails decimator_bench.
    * - R6
      - Every transistor run sat at mu 0.46 to 0.54 because ngspice drops the xhigh_po coefficient, so the range ends were never simulated.
      - major
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - The range arithmetic held Rdac fixed, although it is the same xhigh_po type as Rn.
      - minor
      - mu = 1/2 + 0.7 (1 - Rn/Rp), 0.35 to 0.64 at tt on the card.
-     - Not built yet: a model unit test expecting 0.347 and 0.639 (pending ``model``).
+     - ``tests/test_model_bridge.py``: 0.347 and 0.639 at -40 and 85 C for a bridge balanced at 20 C with the card coefficients. Rows range_low and range_high (model bench, card reading): 0.338 to 0.633 at tt, 0.354 to 0.654 at slow_cold, 0.349 to 0.629 at fast_hot. The planted fault circuit_rn_width (both Rn drawn 1.14 um wide) fails range_low.
    * - R8
      - An output chopper at the high-impedance outputs is a switched-capacitor load that limits the gain to 60 to 65 dB.
      - minor
@@ -56,17 +56,17 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - The quantization line of the noise budget was 2 to 3 times low.
      - minor
      - The line is the rms of (e[n] - 2 e[n-N] + e[n-2N]) / N^2 with N = 2500, 0.31 mK as simulated.
-     - Not built yet: a noise-free model run at 27 C (pending ``model``).
+     - ``tests/test_model_figures.py``: the conversion error of the noise-free model equals (e[n] - 2 e[n-N] + e[n-2N]) / N^2 exactly, and the model matches the ideal loop within 20 %. The loop's own quantization error has an rms of 0.25 to 0.33, not 0.5, so the noise-free model gives 0.185 mK at 27 C, and the test against the budget's 0.319 mK is kept as an expected failure (pending ``model_quantization_line``, doc/notes/model_quantization_line.md).
    * - R10
      - A 50 uV residual offset alone uses up the 50 mK/V supply-sensitivity stretch row as simulated.
      - minor
      - The design target for the residual offset is 20 uV. The binding row stays at 50 uV.
-     - The offset bench (30 mismatch samples). The model's supply sensitivity with the worst sample waits for the model.
+     - The offset bench (30 mismatch samples). The model's supply_sensitivity (stretch row) takes the worst of its offset samples: it reads about 475 mK/V as simulated and 126 mK/V on the card at tt, set not by the offset but by the voltage coefficient of the xhigh_po bodies in Rn and Rdac (doc/notes/model_supply_sensitivity.md).
    * - S1
      - The model took int1's residual offset from runs without mismatch, where a fully differential amplifier reads about zero, so the largest line of the readout-error budget vanished. A die with 50, 0 and 50 uV at the three temperatures leaves 25 uV after the fit, 43 mK as simulated.
      - major
      - The model must take each fixed-seed mismatch sample's offset at -40, 27 and 85 C, with the same devices at each temperature, and report the worst readout error and supply sensitivity.
-     - Not built yet (pending ``model_offset_samples``).
+     - The model bench draws three fixed-seed mismatch samples with the kit's mismatch switch, runs each at -40, 27 and 85 C in one ngspice session (the same devices), adds the pin current times the bridge impedance as the offset bench does, and reports the worst readout error and supply sensitivity over the samples. The worst sample reads 52.7 uV at fast_hot and 85 C.
    * - S2
      - A chopper at the folding nodes leaves the NMOS current sinks of the output branches unchopped. 2 mV of threshold mismatch in 50 uS sinks over an input gm of 100 uS is 1 mV of offset, and their 1/f noise stays in band.
      - major
@@ -75,18 +75,18 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - S3
      - The model's static transfer of int1 misses the transient after each DAC edge. Unequal settling of rising and falling edges at mu = 0.35 gives about 16 mK.
      - major
-     - The net charge error of rising and falling DAC edges is to be measured in an int1 transient with the bridge at several mu and each temperature, and added to the model as a per-transition error.
-     - The transient is measured: A - B swings to about -104 mV 20 ns after CLK rises and settles within about 60 ns, leaving 1 to 3 mV that decay over 400 ns (scratch 40-clock run at tt). The per-transition charge error in the model is not built yet (pending ``model_dac_edge_charge``). The ends and modulator benches print vg_peak_mv and vg_settled_mv.
+     - The net charge error of rising and falling DAC edges is measured in an int1 transient with the bridge at several mu and each temperature, and added to the model as a per-transition error.
+     - The model bench measures the net charge of a rising plus a falling D edge on C1 at mu = 0.25, 0.5 and 0.75 and at -40, 27 and 85 C (int1 with C1 and a bench bridge, D patterns of equal duty and different edge counts), and the loop model adds it at every edge. Near mu = 1/2 the number of edges in a conversion window swings, so the charge sets the resolution at the balance temperature: 8.61 mK as simulated at slow_cold with about 2 fC a pair (pending ``sorbit:spec:resolution``, doc/notes/model_edge_charge_tones.md). The ends and modulator benches print vg_peak_mv and vg_settled_mv.
    * - S4
      - The CLK duty cycle had no tolerance. With 51 %, a raw offset of 5 mV leaves 100 uV.
      - major
      - The chopping frequency stays at the sampling frequency, so the phases follow the halves of CLK. The port table sets a CLK duty cycle of 50 +- 0.3 %, which a flip-flop divider meets. The offset bench leaks up to 95 uV of residual per 1 % of duty error over 10 samples, from a raw offset of up to 4.7 mV.
-     - Project row offset_duty: the offset bench with 30 mismatch samples at duty cycles of 49.7 and 50.3 %. The model at both limits waits for the model.
+     - Project row offset_duty: the offset bench with 30 mismatch samples at duty cycles of 49.7 and 50.3 %. The model takes its offset samples at 50 % duty only, and is not run at the two limits (pending ``model_offset_duty``).
    * - C1
      - With ``chgtol=1e-13 xmu=0.45`` and the default trtol, a long implicit step held the StrongARM and the retiming flip-flop's master latch near their balance points: decisions came up to 77 ns after CLK, the flip-flop missed captures, and every change of tolerance changed the bitstream from the fourth bit.
      - blocking
      - The converter decks use ``chgtol=5e-16 trtol=0.5 xmu=0.45`` with KLU, chosen by convergence. With trtol 2 a 0.45 ns step across the start of CLKR flipped the flip-flop's slave latch before its clock moved, and falling D edges came 2 ns early. With trtol 1 the same flip left a 1.4 ns glitch on D in about one clock of a hundred at fast_hot (doc/notes/converter_options.md). The bitstream post script counts retiming misses and D glitches (dac_glitches) and prints the latest latched decision after CLK (decision_ns).
-     - ``make convergence`` (doc/convergence.md): modulator runs at tt, -40 C and at fast_hot against the same decks with halved tolerances. Project rows retiming, retiming_temperatures and retiming_ends hold zero misses in every modulator and ends run.
+     - ``make convergence`` (doc/convergence.md): modulator runs at tt, -40 C and at fast_hot against the same decks with halved tolerances, run with signoff's ngspice start-up file. Both points converged: D edges within 3.4 ps, the first 30 bits and the sinc2 averages equal. Project rows retiming, retiming_temperatures and retiming_ends hold zero misses in every modulator and ends run.
    * - C2
      - A sign-off run cost about 148 CPU minutes, and options that resolve every decision cost about twice as much a run.
      - major

@@ -233,6 +233,8 @@ def test_whole_run_gives_average_ideal_and_error(tmp_path):
     assert figures["average"] == pytest.approx(0.6, abs=2e-4)
     assert figures["ideal"] == pytest.approx(0.5 + 100e3 * (1 / 140e3 - 1 / 150e3), rel=1e-6)
     assert figures["error"] == pytest.approx(abs(figures["average"] - figures["ideal"]))
+    assert figures["model_average"] == pytest.approx(figures["ideal"], abs=2e-4)
+    assert figures["agreement"] == pytest.approx(abs(figures["average"] - figures["model_average"]))
     assert figures["retiming_misses"] == 0
 
 
@@ -293,6 +295,60 @@ def test_latest_decision_of_a_short_run_fails():
     clock = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
     with pytest.raises(MeasurementError):
         bitstream.latest_decision(time, clock, np.zeros_like(time), 0.9, 4)
+
+
+# model average for the agreement row
+
+def test_model_average_follows_the_replica_currents():
+    assert bitstream.model_average(4.5e-6, -4.5e-6, 400, 25, 200) == pytest.approx(0.5, abs=2e-4)
+    assert bitstream.model_average(3.0e-6, -6.0e-6, 400, 25, 200) == pytest.approx(2 / 3, abs=2e-4)
+
+
+def test_model_average_rises_with_the_high_current_not_the_low_one():
+    assert bitstream.model_average(2.0e-6, -7.0e-6, 400, 25, 200) > 0.7
+    assert bitstream.model_average(7.0e-6, -2.0e-6, 400, 25, 200) < 0.3
+
+
+def test_model_average_of_swapped_currents_fails():
+    with pytest.raises(MeasurementError):
+        bitstream.model_average(-4.5e-6, 4.5e-6, 400, 25, 200)
+
+
+# BS delay after CLK
+
+def delayed_stream(delays, period=2e-6):
+    time = np.arange(0, (len(delays) + 2) * period, 0.1e-9)
+    clock = np.where((time % period) < period / 2, 1.8, 0.0)
+    clock[time < 1e-9] = 0.0
+    stream = np.zeros_like(time)
+    level = 0.0
+    for index, delay in enumerate(delays, 1):
+        level = 1.8 - level
+        stream[time >= index * period + delay] = level
+    return time, clock, stream
+
+
+def test_bs_delay_reads_the_earliest_and_latest_edge():
+    time, clock, stream = delayed_stream([21e-9, 19e-9, 24e-9, 22e-9])
+    earliest, latest = bitstream.edge_delays(time, clock, stream, 0.9, 4)
+    assert earliest == pytest.approx(19.0, abs=0.2)
+    assert latest == pytest.approx(24.0, abs=0.2)
+
+
+def test_bs_delay_picks_the_extremes_in_either_order():
+    time, clock, stream = delayed_stream([24e-9, 22e-9, 21e-9, 19e-9])
+    assert bitstream.edge_delays(time, clock, stream, 0.9, 4) == pytest.approx((19.0, 24.0), abs=0.2)
+
+
+def test_bs_delay_ignores_clocks_before_the_window():
+    time, clock, stream = delayed_stream([40e-9, 21e-9, 22e-9])
+    assert bitstream.edge_delays(time, clock, stream, 0.9, 2) == pytest.approx((21.0, 22.0), abs=0.2)
+
+
+def test_bs_delay_of_a_stream_that_never_moves_fails():
+    time, clock, stream = delayed_stream([21e-9, 22e-9])
+    with pytest.raises(MeasurementError):
+        bitstream.edge_delays(time, clock, np.zeros_like(stream), 0.9, 2)
 
 
 # virtual-ground swing

@@ -155,3 +155,18 @@ def test_garbled_run_fails(tmp_path):
     (tmp_path / "bitstream.dat").write_text("0 1.8 0 0 0 0.9 0 0.9 0 0 0 1.8 0 x\n" * 3)
     with pytest.raises(MeasurementError):
         convergence.run_figures(str(tmp_path), VDD)
+
+
+# simulator start-up of the halved deck
+
+def test_halved_deck_starts_ngspice_as_signoff_does(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    environment = convergence.simulator_environment(str(tmp_path))
+    assert environment["SPICE_USERINIT_DIR"] == str(tmp_path / "spice")
+
+
+def test_missing_start_up_file_fails(tmp_path):
+    (tmp_path / "spice").mkdir()
+    with pytest.raises(MeasurementError):
+        convergence.simulator_environment(str(tmp_path))

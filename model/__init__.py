@@ -1,0 +1,1 @@
+"""SORBIT behavioural model"""

@@ -7,4 +7,5 @@ clocks and the sinc2 average of the last 400 clocks.
 
 | Corner | Temperature (C) | Halved | First 30 bits agree | Bits agree up to | D edge shift (ns) | Average | Average, halved | Difference | Retiming misses | D rise / fall after CLK (ns) | CPU of both runs (min) | Converged |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | chgtol, trtol | no | 22 | 0.285 | 0.46465 | 0.46468 | 2.5e-05 | 0 / 0 | 21.44 / 21.06 | 87 | no |
+| tt | -40 | chgtol, trtol | yes | 48 | 0.003 | 0.46465 | 0.46465 | 0.0e+00 | 0 / 0 | 21.44 / 21.06 | 75 | yes |
+| fast_hot | 85 | chgtol, trtol | yes | 426 | 0.003 | 0.54455 | 0.54455 | 0.0e+00 | 0 / 0 | 17.86 / 17.58 | 67 | yes |

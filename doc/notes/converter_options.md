@@ -30,6 +30,8 @@ The converter decks therefore use `chgtol=5e-16 trtol=0.5 xmu=0.45 klu` with a 5
 
 ## The whole-run proof
 
-`make convergence` ran its tt, -40 C point on commit f382e85 (the final circuit, with the extracted int1 core): the modulator bench with these options against the same deck with chgtol 2.5e-16 and trtol 0.25, 425 clocks each. Neither run had a retiming miss or a D glitch, and the sinc2 averages of the last 400 clocks agree within 2.5e-5 (0.46465 against 0.46468, limit 2e-4). The first 30 bits do not all agree: the runs part at clock 22, and the D edges of the halved run come 0.28 ns later, rising and falling alike (21.44 and 21.06 ns after CLK against 21.71 and 21.34 ns). A shift common to both edges is the CLKR delay, the crossing of clkgen's 33 ns RC ramp by its buffer, which tighter tolerances move by about 1 %. The complementary DAC cancels a common shift to first order, which the averages bear out, but the criterion of 0.1 ns is not met, so the options stand in `signoff/pending` as not yet proven (converter_options_convergence). The fast_hot point was started and stopped unfinished to leave the machine to the CI run. Both runs together took 87 CPU minutes at tt. `make convergence` repeats the proof on whole 425-clock runs at tt and -40 C and at fast_hot, with the tolerances halved, and compares the first 30 bits, the D edge times in those clocks (within 0.1 ns) and the sinc2 average of the last 400 clocks (within 2e-4). Its table is doc/convergence.md, and its last run is described at the end of this note.
+`make convergence` runs the modulator bench at tt, -40 C and at fast_hot with these options against the same deck with chgtol 2.5e-16 and trtol 0.25, 425 clocks each, and compares the first 30 bits, the D edge times in those clocks (within 0.1 ns) and the sinc2 average of the last 400 clocks (within 2e-4). Its table is doc/convergence.md. On the final circuit (extracted int1 core) both points converged: the D edges moved by 3.1 ps at tt and 3.4 ps at fast_hot, the bits agreed for 48 and for all 426 clocks, the averages were equal to the fifth digit (0.46465 and 0.54455), and no run had a retiming miss or a D glitch. The two runs of a point took 75 and 67 CPU minutes.
+
+The first run of the comparison read a shift of 0.28 ns at tt and 0.23 ns at fast_hot, common to rising and falling edges, and blamed the CLKR ramp. The cause was the comparison itself. signoff starts ngspice with a start-up file of its own (for SKY130 `set ngbehavior=hsa`, in the spice folder of its output, passed as SPICE_USERINIT_DIR), and the halved deck was run by plain ngspice without it. Runs of 12, 40 and 100 clocks of the same deck without the file gave D 21.716 ns after CLK, and the 12-clock run with halved tolerances 21.713 ns, against 21.437 ns in signoff's run with the file. benches/convergence.py now starts the halved deck with signoff's start-up file and fails if there is none.
 
 Device bypass skips a transistor's evaluation while its voltages barely move, which cut the CPU time by a fifth, but it left D at 0.9 V for a nanosecond within 30 clocks, so it is not used. A larger maximum step saves little, because most time points are taken at the clock edges (doc/notes/converter_cpu_time.md).

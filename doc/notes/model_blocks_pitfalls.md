@@ -1,0 +1,15 @@
+# Block simulations of the model: decks that gave wrong or no figures
+
+The first int1 transfer deck tied each output back to its virtual ground through a 0 V source, as C1 would at DC, and swept a current into A. Several sweep points settled with both outputs and both inputs near 5 mV, a false operating point in which the input pair is off, and the curve jumped between the two states. The outputs are now tied to each other by the probe source, so the output difference stays at zero and the CMFB keeps the common mode, and A is driven through the bridge impedance.
+
+With that circuit, a DC sweep of A at -40 C fell back to gmin stepping at every point and took about 4 CPU minutes for each phase, against 5 seconds at 27 C. The sweep is now a transient ramp of A from zero each way. A ramp of 100 us read 50 % more A - B than the DC sweep at 12 uA, because a node of the held amplifier settles in tens of microseconds, and ramps of 2 ms and 10 ms still differed by 2 %. The ramp now takes 20 ms, which costs no more CPU than a short one because the step is a fixed fraction of the ramp, and the three temperatures take about 25 CPU seconds.
+
+benches/bench_bridge.inc sets its own `.param mu=0.85`, and the last `.param` wins, so a deck that set mu above the include trimmed the bridge to 0.85 while D ran at a duty of 0.5. int1 then railed within a few clocks. The edge deck sets mu after the include.
+
+A `.param MC_MM_SWITCH=1` or `.option seed` after the corner's header does not change the mismatch draw, because the kit's models are read with the values of the header. Each offset sample therefore gets its own copy of the header with the switch on and its seed, and the same copy serves all three temperatures in one ngspice session, which keeps the devices of the sample.
+
+In a `.control` loop that runs several `.noise` analyses, `setplot noise1` always selects the first one, so the first run's spectrum was read at every temperature. Each spectrum is now written from the current plot and the plots are destroyed before the next analysis. ngspice lists the per-device contributions only when the analysis asks for a summary (`noise ... lin 1 1k 1k 1`), and a `save` line removes them.
+
+At slow_cold and -40 C the held-chopper gain read 65.6 dB, against 85.8 dB once fixed. Where the transient leaves its operating point, the output current swings through zero for a few steps, and the measure took that crossing at the start of the ramp. Every measure and every curve point now starts after the first 1 % of the ramp. A span for the ramp taken from an operating point at 50 uV was also too wide there, because the current is strongly nonlinear near zero, and left 18 points within 16 uA. The span now comes from a coarse ramp.
+
+The edge bench starts with the outputs at mid supply and both chopper phases off until clkgen's enable synchroniser lets them run. With six clocks before the first window, int1 at slow_cold was still slewing back at -40 and 27 C, A - B averaged up to 120 mV a clock, and the edge charge read up to 1.35 pC against a few fC at tt. The first window now starts after twelve clocks, and the run fails if A - B averaged over either of the two clocks before it exceeds 5 mV.
