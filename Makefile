@@ -99,6 +99,12 @@ build/convergence/tt_-40.json:
 build/convergence/fast_hot_85.json:
 	-$(PYTHON) benches/convergence.py point fast_hot 85 1.98
 
+# readout linearity outside CI: the readout at the card ratios of -40, 20 and
+# 85 C for 1000 clocks each, against the model, into doc/linearity.md
+.PHONY: linearity
+linearity: netlist
+	$(PYTHON) benches/linearity.py
+
 # crossing corners outside CI: each block's shortest bench once at each corner
 # of benches/crossings.toml, judged by the project's rows, into doc/crossings.md
 .PHONY: crossings

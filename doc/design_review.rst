@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - The readout-error row could not fail: within a corner only the resistors moved with temperature, and a first-order fit removes every constant.
      - major
      - The model takes offset, int1 transfer, switch resistance and DAC edge timing at -40, 27 and 85 C.
-     - ``tests/test_model_figures.py``: an offset drift of 50, 0 and 50 uV at -40, 27 and 85 C raises readout_error by the computed residual (about 43 mK as simulated). The model bench (model/blocks.py) takes the bridge, int1's transfer, gain, noise, offset samples and DAC edge charge at -40, 27 and 85 C at each corner. ``make linearity`` is not built yet (pending ``model_linearity``).
+     - ``tests/test_model_figures.py``: an offset drift of 50, 0 and 50 uV at -40, 27 and 85 C raises readout_error by the computed residual (about 43 mK as simulated). The model bench (model/blocks.py) takes the bridge, int1's transfer, gain, noise, offset samples and DAC edge charge at -40, 27 and 85 C at each corner. ``make linearity`` (benches/linearity.py) is built but has not been run (pending ``model_linearity``).
    * - R3
      - With the SR latch driving the DAC, each edge lands after the comparator's input-dependent resolution time, about 9.5 mK after the fit.
      - major
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - A sign-off run cost about 148 CPU minutes, and options that resolve every decision cost about twice as much a run.
      - major
      - The replica bridges are solved at the operating point after the run instead of through the transient (19 %), the warm-up is 25 clocks instead of 60 (8 %), and KLU is used. Seven clock edges a period take 86 % of the time points, and device bypass and a longer maximum step both glitched D (doc/notes/converter_cpu_time.md).
-     - ``.ci/run`` prints the CPU time of every sign-off run. A converter run still takes 35 to 42 CPU minutes against 10, and the sign-off runs together exceed 150 CPU minutes: both stand in ``signoff/pending`` (modulator_cpu_time, signoff_cpu_budget).
+     - ``.ci/run`` prints the CPU time of every sign-off run: 478.5 CPU minutes and 94 minutes on 8 cores in the CI run of commit a3aaee3. A converter run still takes 35 to 42 CPU minutes against 10, the model bench 11.3 to 11.9 CPU minutes a corner against about 5, and the sign-off runs together exceed the 180 CPU minutes of the plan: all three stand in ``signoff/pending`` (modulator_cpu_time, model_cpu_time, signoff_cpu_budget).
    * - C3
      - The offset bench reported A - B under resistive feedback, so a DC current that the input chopper injects into the virtual grounds, which the converter integrates on C1, was not seen. Its source impedance was 42 kohm and its chopper phases were ideal pulses.
      - minor

@@ -33,27 +33,35 @@ The converter is the bridge and the readout. Every analog block is a transistor-
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit f382e85 (`signoff run` on signoff/sorbit.toml and signoff/int1_core.toml, read from their run folders), with the int1 core extracted from its layout and every other block from its schematic. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The converter runs use the options of benches/converter_options.inc, whose proof by `make convergence` is not complete yet (doc/convergence.md and `signoff/pending`). Every converter run had zero retiming misses and zero D glitches, and every latched decision came within 1.8 ns of CLK.
+Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit a3aaee3 (`signoff run` on signoff/sorbit.toml and signoff/int1_core.toml, read from their run folders). Transistor figures are ngspice runs with the int1 core extracted from its layout and every other block from its schematic. Model figures come from the Python model (model/), which simulates its blocks at the same corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The converter runs use the options of benches/converter_options.inc, which `make convergence` proved at tt, -40 C and at fast_hot (doc/convergence.md). Every converter run had zero retiming misses and zero D glitches.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typical: sinc2 average against the ideal, whole converter | at most 0.01 | 1.50e-05 (-40 C), 2.86e-05 (27 C), 8.15e-06 (85 C) |  |  | met |
-| function_corners: readout at mu = 0.15 and 0.85, card currents | at most 0.01 | 1.91e-05, 1.12e-05 | 4.67e-05, 3.74e-05 | 7.35e-05, 3.93e-05 | met |
-| retiming: retiming misses in the modulator runs (project row; D glitches beside it) | 0 of 400 | 0 (0 glitches) | 0 (0 glitches) | 0 (0 glitches) | met |
-| retiming_temperatures: the same at -40, 27 and 85 C (project row) | 0 of 400 | 0 (0), 0 (0), 0 (0) |  |  | met |
-| retiming_ends: the same in the ends runs (project row) | 0 of 400 | 0 (0), 0 (0) | 0 (0), 0 (0) | 0 (0), 0 (0) | met |
-| offset: residual offset of int1 from the bridge impedance, 30 mismatch samples | at most 50 uV | 20.9 uV worst of 30 |  |  | met |
-| offset_duty: the same at 49.7 and 50.3 % CLK duty (project row) | at most 50 uV | 49.1 uV (0.497), 24.0 uV (0.503) |  |  | met |
-| phase_margin_dm: int1 differential loop, extracted core | at least 55 deg | 81.2 | 70.5 | 78.1 | met |
-| phase_margin_cm: int1 common-mode loop, extracted core | at least 55 deg | 64.6 | 69.3 | 58.3 | met |
-| int2_phase_margin_cm: int2 common-mode loop | at least 45 deg | 81.9 | 83.7 | 79.8 | met |
-| startup: EN rising to every bias current within 1 % | at most 50 us | 4.43 | 8.15 | 4.32 | met |
-| power: supply power at 1.8 V and 27 C | at most 250 uW | 122.9 | 106.5 | 145.9 | met |
-| enable_off_current: supply current with EN low, from a transient (project row) | at most 1 uA | 0.204 | 0.112 | 0.473 | met |
-| comparator_timing: spread of the D crossing over inputs of 1 to 300 mV (project row) | at most 25 ps |  | 1.06 |  | met |
-| int1_chopped_gain: int1 gain with its choppers running, extracted core (project row) | at least 70 dB | 82.0 | 86.7 | 70.1 | met |
+| Row | Source | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| resolution: rms of 10 ms conversions, simulated / card | model | at most 5 mK | 1.87 / 0.48 | 8.61 / 1.74 | 1.60 / 0.89 | open (tool:, card stands in) |
+| readout_error: after a first-order fit, simulated / card | model | at most 20 mK | 15.5 / 6.3 | 6.9 / 2.1 | 54.5 / 18.7 | open (tool:, card stands in) |
+| range_low, range_high: bitstream average on the card | model | 0.15 to 0.85 | 0.338 to 0.633 | 0.354 to 0.654 | 0.349 to 0.629 | met |
+| resolution_stretch (stretch) | model | at most 1 mK | 1.87 | 8.61 | 1.60 | missed |
+| supply_sensitivity (stretch), simulated / card | model | at most 50 mK/V | 473 / 126 | 482 / 122 | 479 / 133 | missed |
+| agreement: transistor sinc2 average against the model's | transistors, model | at most 0.01 | 7.5e-05 | 2.5e-05 | 2.5e-05 | met |
+| function_typical: sinc2 average against the ideal, whole converter | transistors | at most 0.01 | 1.50e-05 (-40 C), 2.86e-05 (27 C), 8.15e-06 (85 C) |  |  | met |
+| function_corners: readout at mu = 0.15 and 0.85, card currents | transistors | at most 0.01 | 1.91e-05, 1.12e-05 | 4.67e-05, 3.74e-05 | 7.35e-05, 3.93e-05 | met |
+| retiming, retiming_temperatures, retiming_ends (project rows) | transistors | 0 of 400 | 0 | 0 | 0 | met |
+| offset: residual offset of int1 from the bridge impedance, 30 mismatch samples | schematic, extracted core | at most 50 uV | 20.9 uV |  |  | met |
+| offset_duty: the same at 49.7 and 50.3 % CLK duty (project row) | schematic, extracted core | at most 50 uV | 49.1, 24.0 uV |  |  | met |
+| phase_margin_dm: int1 differential loop | extracted | at least 55 deg | 81.2 | 70.5 | 78.1 | met |
+| phase_margin_cm: int1 common-mode loop | extracted | at least 55 deg | 64.6 | 69.3 | 58.3 | met |
+| int2_phase_margin_cm: int2 common-mode loop | schematic | at least 45 deg | 81.9 | 83.7 | 79.8 | met |
+| startup: EN rising to every bias current within 1 % | transistors | at most 50 us | 4.43 | 8.15 | 4.32 | met |
+| power: supply power at 1.8 V and 27 C | transistors | at most 250 uW | 122.9 | 106.5 | 145.9 | met |
+| enable_off_current: supply current with EN low (project row) | transistors | at most 1 uA | 0.204 | 0.112 | 0.474 | met |
+| comparator_timing: spread of the D crossing over 1 to 300 mV (project row) | schematic | at most 25 ps |  | 1.06 |  | met |
+| int1_chopped_gain: int1 gain with its choppers running (project row) | extracted | at least 70 dB | 82.0 | 86.7 | 70.1 | met |
+| decimator_bench, decimator_reset: failures and unknown outputs | RTL, Icarus | 0 | 0, 0 |  |  | met |
+| decimator_violations, setup and hold slack: routed on sky130hd, slow and fast corners, 5 % derate | OpenROAD | 0, at least 0 ns | 0, 896.4 ns, 0.094 ns |  |  | met |
 
-The ends bench scales every xhigh_po length of its bridge by the card's temperature factor at the run temperature, because ngspice drops that coefficient, so the readout there carries the card's DAC and bridge currents. The modulator bench reads the converter's own bridge as ngspice simulates it, which keeps mu between 0.46 and 0.54.
+ngspice drops the temperature coefficient of the xhigh_po body, so the model gives every temperature figure twice: as simulated, and with the card's coefficient restored. The simulated reading has a quarter of the card's sensitivity, so the same error in mu reads four times larger in mK. The row takes the worse reading. The two rows that fail only as simulated stand in `signoff/pending` with reasons that start with 'tool:', and the card figures stand in. The resolution at slow_cold is set by the DAC edge charge near mu = 1/2 (doc/notes/model_edge_charge_tones.md), and the readout error at fast_hot by int1's gain, offset and edge charge at 85 C. The supply sensitivity comes from the voltage coefficient of the xhigh_po bodies (doc/notes/model_supply_sensitivity.md). The resolution is an estimate from `.noise` runs with the chopper held, because ngspice has no periodic noise analysis.
+
+The ends bench scales every xhigh_po length of its bridge by the card's temperature factor at the run temperature, so the readout there carries the card's DAC and bridge currents. The modulator bench reads the converter's own bridge as ngspice simulates it, which keeps mu between 0.46 and 0.54. Its post script also runs the loop model for the same 400 clocks from the replica currents of its deck and prints model_average and agreement, and it prints the earliest and latest BS edge after CLK rises (17.4 ns at fast_hot to 29.9 ns at slow_cold), which the decimator's timing constraints hold.
 
 The modulator and ends benches also print the virtual-ground swing: vg_settled_mv is the largest A - B a quarter period after CLK falls, and vg_peak_mv includes the transient after each DAC edge.
 
@@ -63,11 +71,11 @@ The modulator and ends benches also print the virtual-ground swing: vg_settled_m
 | ends, mu = 0.15 | 2.8 mV (111 mV peak) | 2.4 mV (98 mV peak) | 4.0 mV (142 mV peak) |
 | ends, mu = 0.85 | 2.9 mV (110 mV peak) | 2.4 mV (97 mV peak) | 4.0 mV (143 mV peak) |
 
-int1 was designed to hold the settled virtual grounds within 2 mV. It does near mu = 0.5 at tt and slow_cold, but not at fast_hot or at the ends of the range with the card's currents, which stands in `signoff/pending` as int1_virtual_ground_ends. The function errors of those runs stay below 8e-5 of mu.
+int1 was designed to hold the settled virtual grounds within 2 mV. It does near mu = 0.5 at tt and slow_cold, but not at fast_hot or at the ends of the range with the card's currents, which stands in `signoff/pending` as int1_virtual_ground_ends.
 
-The drawn core (signoff/int1_core.toml) passes DRC in KLayout and Magic, matches the schematic in LVS, and holds phase_margin_dm on its extracted netlist: phase_margin_dm reads 81.2, 70.5 and 78.1 degrees at tt, slow_cold and fast_hot (pm_cm 64.6, 69.3 and 58.3 in the same decks), the cell is 342.9 by 102.8 um (35,248 um2), and its extracted wiring is 1,281 fF. The planted layout fault (an output chopper gate on the wrong phase) is caught by LVS.
+The drawn core (signoff/int1_core.toml) ended SIGNOFF PASS: DRC is clean in KLayout and Magic, LVS matches the schematic, phase_margin_dm on its extracted netlist reads 81.2, 70.5 and 78.1 degrees, and the cell is 342.7 by 102.7 um (35,248 um2). `signoff run signoff/sorbit.toml` ended SIGNOFF OPEN with 23 of its 25 rows met and the two model rows above open. All four planted faults were caught: an output chopper gate on the wrong phase (LVS of the core), D driven from the latch (comparator_timing), both Rn drawn 1 um wide (range_low, model) and a decimation window one clock short (decimator_bench).
 
-`signoff run signoff/sorbit.toml` ended SIGNOFF OPEN with 15 of its 25 rows met. The other ten (resolution, readout_error, range_low, range_high, agreement and the five decimator rows) wait for the model and the decimator and stand in `signoff/pending`, with the figures that are still missed. Every converter error is below 8e-5 of mu since the layout fix of doc/notes/int1_core_clock_coupling.md. Before it, the drawn core's chopper-phase coupling read as 320 uV of offset and 3.5e-4 of mu in every run.
+The datasheet is doc/datasheet.md.
 
 ## Ports
 
@@ -98,6 +106,7 @@ These recorded runs stay outside CI:
 | Target | What it runs | Record |
 |---|---|---|
 | `make convergence` | the modulator bench at tt, -40 C and at fast_hot, then the same decks with every tolerance halved | doc/convergence.md, generated; both points converged (D edges within 3.4 ps) |
+| `make linearity` | the readout from the bench bridge at the card ratios of -40, 20 and 85 C for 1000 clocks each, against the model | doc/linearity.md, generated; not run yet |
 | `make crossings` | each block's shortest bench at ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss with res and cap low; ff with res and cap high | doc/crossings.md, generated |
 | `make layout-png` | the picture of the int1 core layout | doc/int1_core_layout.png |
 | `make plots SPEC=folder` | the datasheet's curves from the model and int1_loop runs of a sign-off run | doc/plots/*.png, generated by doc/plots.py |
@@ -106,7 +115,7 @@ The CPU table of a converter run (by event and by block) is in doc/notes/convert
 
 ### CPU time
 
-One converter run of 425 clocks takes about 35 to 42 CPU minutes with the options of benches/converter_options.inc, against the 10 of the plan, and `signoff run signoff/sorbit.toml` simulates the converter twelve times. The CI run above spent 455 CPU minutes in its sign-off runs (printed at the end of `.ci/run`), which is over the plan's 150 CPU minutes: it took about 93 minutes on 8 cores, which it shared with two convergence runs and the crossings run for part of the time, and a machine with 2 cores would not finish it within two hours. Both stand in `signoff/pending`, and doc/notes/converter_cpu_time.md says where the time goes.
+One converter run of 425 clocks takes about 35 to 42 CPU minutes with the options of benches/converter_options.inc, against the 10 of the plan, and `signoff run signoff/sorbit.toml` simulates the converter twelve times. The model bench takes 11.3 to 11.9 CPU minutes a corner, against about 5, most of it in its DAC edge transients, and the planted Rn fault runs it again at every corner. The CI run above spent 478.5 CPU minutes in its sign-off runs (printed at the end of `.ci/run`) and 94 minutes on 8 cores, over the 180 CPU minutes of the plan, so a machine with 2 cores would not finish it within two hours. All three stand in `signoff/pending`, and doc/notes/converter_cpu_time.md says where the converter's time goes.
 
 ## Repository
 

@@ -1,0 +1,116 @@
+# SORBIT datasheet
+
+SORBIT is a resistor-bridge temperature-to-digital converter for SKY130. A Wheatstone bridge of res_generic_po (Rp, positive temperature coefficient) and res_xhigh_po (Rn and the DAC resistors Rdac, negative coefficient) is read in current by a second-order continuous-time delta-sigma modulator clocked at 500 kHz. The first integrator is chopped at the sampling frequency, so its offset and 1/f noise leave the signal band. A sinc2 decimator gives a 23-bit code every 5 ms, each code spanning a 10 ms conversion. The bitstream average depends only on resistor ratios:
+
+    mu = 1/2 + (Rdac/2) (1/Rn - 1/Rp)
+
+With the kit's card coefficients mu rises from about 0.34 at -40 C to 0.63 at 85 C at the typical corner. The IP has no trim. You convert CODE to temperature with the fixed polynomial below, and a first-order (gain and offset) calibration of your system removes the process spread of the resistor ratio.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| CLK | input | 500 kHz, duty cycle 50 +- 0.3 %, edges under 5 ns |
+| EN | input | asynchronous; high runs the converter, low removes every bias current, holds every analog clock off and clears the decimator |
+| BS | output | bitstream, one bit a CLK period, launched about 20 ns after CLK rises (17 to 30 ns over the corners) |
+| CODE[22:0] | output | sinc2 sum of the last 4999 bits, the bitstream average times 2500 squared; changes on CLK rising |
+| READY | output | high for one CLK period when a new CODE is presented |
+
+Sample BS, CODE and READY on CLK falling. EN must be low at power-up, because the decimator's registers have no reset of their own.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| CLK frequency | 500 kHz |
+| CLK duty cycle | 50 +- 0.3 % (a flip-flop divider meets it) |
+| Process | SKY130 tt, ss and ff with the kit's resistor and capacitor corners |
+
+## Using SORBIT
+
+Raise EN at any CLK phase. Clock 1 is the first CLK rising edge after EN rises. EN is synchronised by two flip-flops, the bias settles within 10 us, and the decimator holds its filter clear until clock 64, so the start-up bits never reach a code. The first READY comes with clock 5064 and its CODE holds bits 64 to 5063. Later codes follow every 2500 clocks (5 ms), each over the 4999 bits before it. Divide CODE by 6,250,000 to get mu.
+
+Drop EN to power the converter down. The integrating capacitors keep their charge, and the loop recovers within about 10 clocks of the next enable. The first READY after it again comes with clock 5064.
+
+Convert mu to temperature with the polynomial of doc/linearization.md, fitted at the typical corner on the card coefficients:
+
+    T (C) = (343.207) mu^4 + (-391.811) mu^3 + (332.257) mu^2 + (215.357) mu + (-140.151)
+
+It removes the bridge's own curvature (3.8 K after a first-order fit) to 4 mK at tt. At slow_cold and fast_hot the resistor types shift against each other, and the xhigh_po coefficient changes with its sheet resistance, so after a first-order calibration of mu the polynomial leaves 69 and 82 mK. Those residuals belong to the bridge alone and add to the readout error below.
+
+## Performance
+
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit a3aaee3 (`signoff run signoff/sorbit.toml` and `signoff/int1_core.toml`). Worst is the worst value over the corners and the margin is taken against the limit from it. For the two model rows that are still open the card reading stands in, and the simulated reading is given beside it.
+
+| Row | Limit | Worst (corner) | Margin | Source |
+|---|---|---|---|---|
+| resolution, 10 ms, card | at most 5 mK rms | 1.74 (slow_cold) | 3.26 mK | model |
+| resolution, 10 ms, simulated | at most 5 mK rms | 8.61 (slow_cold) | -3.61 mK, open | model |
+| readout_error, card | at most 20 mK | 18.7 (fast_hot) | 1.3 mK | model |
+| readout_error, simulated | at most 20 mK | 54.5 (fast_hot) | -34.5 mK, open | model |
+| range_low | at least 0.15 | 0.338 (tt) | 0.188 | model, card |
+| range_high | at most 0.85 | 0.654 (slow_cold) | 0.196 | model, card |
+| resolution_stretch | at most 1 mK rms | 8.61 (slow_cold) | missed (stretch) | model |
+| supply_sensitivity | at most 50 mK/V | 482 (slow_cold) | missed (stretch) | model, simulated |
+| agreement | at most 0.01 | 7.5e-05 (tt) | 0.0099 | transistors against model |
+| function_typical | at most 0.01 | 2.86e-05 (tt, 27 C) | 0.00997 | transistors, extracted int1 core |
+| function_corners | at most 0.01 | 7.35e-05 (fast_hot, mu = 0.15) | 0.00993 | transistors, extracted int1 core |
+| offset | at most 50 uV | 20.9 (worst of 30 samples) | 29.1 uV | schematic, extracted int1 core |
+| offset_duty (project row) | at most 50 uV | 49.1 (duty 49.7 %) | 0.9 uV | schematic, extracted int1 core |
+| phase_margin_dm | at least 55 deg | 70.5 (slow_cold) | 15.5 deg | extracted |
+| phase_margin_cm | at least 55 deg | 58.3 (fast_hot) | 3.3 deg | extracted |
+| int2_phase_margin_cm | at least 45 deg | 79.8 (fast_hot) | 34.8 deg | schematic |
+| startup | at most 50 us | 8.15 (slow_cold) | 41.9 us | transistors |
+| power, 1.8 V and 27 C | at most 250 uW | 145.9 (fast_hot) | 104.1 uW | transistors |
+| enable_off_current (project row) | at most 1 uA | 0.474 (fast_hot) | 0.526 uA | transistors |
+| int1_chopped_gain (project row) | at least 70 dB | 70.1 (fast_hot) | 0.1 dB | extracted |
+| comparator_timing (project row) | at most 25 ps | 1.06 (slow_cold) | 23.9 ps | schematic |
+| retiming, retiming_temperatures, retiming_ends (project rows) | 0 clocks | 0 | met | transistors |
+| decimator_bench, decimator_reset | 0 | 0, 0 | met | RTL in Icarus |
+| decimator_violations | 0 | 0 | met | routed, sky130hd |
+| decimator_setup_slack | at least 0 ns | 896.4 | 896.4 ns | routed, slow and fast corners, 5 % derate |
+| decimator_hold_slack | at least 0 ns | 0.094 | 0.094 ns | routed, slow and fast corners, 5 % derate |
+
+The routed decimator holds 138 flip-flops in 10,999 um2 of sky130hd cells (decimator_flow run of the same CI). The BS edge comes 17.4 ns after CLK rises at fast_hot and 29.9 ns at slow_cold in the modulator runs, and the decimator's constraints hold those delays.
+
+
+Figures come from three sources. Schematic and extracted figures are ngspice runs of the transistor circuit, with the int1 core extracted from its layout (capacitance only) and every other block from its schematic. Model figures come from the Python model (model/), which takes its parameters from block simulations at the same corner. ngspice drops the temperature coefficient of the xhigh_po body, so every temperature figure of the model is given twice, as simulated and with the card coefficient restored, and the row takes the worse. The card reading is the one a die follows. The resolution is an estimate: ngspice has no periodic noise analysis, so the model adds white noise from `.noise` runs of the blocks with the chopper held, with 4kT/R added for every resistor body that `.noise` leaves silent.
+
+## Curves
+
+The curves are made by doc/plots.py (`make plots SPEC=...`) from the model bench and int1_loop runs named on each plot.
+
+![bitstream average against temperature](plots/average_vs_temperature.png)
+
+The bitstream average of the model at each corner, with the simulated and card readings of the xhigh_po coefficient.
+
+![readout error after a first-order fit](plots/readout_error.png)
+
+The readout error after a first-order fit, worst offset sample at each temperature. The simulated reading reads about four times larger in mK than the card reading, because its sensitivity is a quarter of the card's.
+
+![resolution against conversion time](plots/resolution_vs_conversion_time.png)
+
+The resolution of sinc2 conversions of 1, 2.5, 5 and 10 ms, worst temperature. Beyond 5 ms it improves little, because the spread near mu = 1/2 comes from the DAC edge charge, not from noise.
+
+![int1 loop gain](plots/int1_loop_gain.png)
+
+The differential loop gain and phase of int1 with its integrating capacitors and load, on the extracted core.
+
+![int1 core layout](int1_core_layout.png)
+
+The int1 core as drawn by layout/int1_core.tcl: the lvt input pair in a common centroid with dummies, the choppers and cascodes mirrored about it, and guard rings.
+
+## Known limits
+
+These stand open in `signoff/pending`, each with its reason and best figure.
+
+- The model's resolution at slow_cold reads 8.6 mK as simulated against 1.7 mK on the card, and its readout error at fast_hot 54.5 mK as simulated against 18.7 mK on the card. The card readings stand in. Near mu = 1/2 the DAC edge charge (about 2 fC a rising and falling edge at -40 C) makes the number of edges in a conversion window, and so the code, spread more than noise does (doc/notes/model_edge_charge_tones.md).
+- The supply sensitivity (a stretch row) reads about 475 mK/V as simulated and 126 mK/V on the card, against 50 mK/V. The kit's xhigh_po body has a substrate voltage coefficient, so Rn and Rdac, whose substrate is VSS and whose inner end sits at VDD/2, move with the supply while Rp does not (doc/notes/model_supply_sensitivity.md).
+- int1's chopped gain is 70.1 dB at fast_hot, just above its 70 dB row, and 68.6 dB at ff, 85 C and 1.62 V, a crossing outside the corners.
+- int1 holds its settled virtual grounds within 2 mV near mu = 1/2 at tt and slow_cold, but reads up to 4 mV at the ends of the range at fast_hot.
+- A converter run costs 35 to 42 CPU minutes and the model bench about 12.5 CPU minutes a corner, so the sign-off runs of CI exceed their CPU budget.
+- The transistor readout has not yet been compared with the model's curvature over 1000-clock runs at the card ratios: `make linearity` is built but has not been run.
