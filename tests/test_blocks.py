@@ -18,7 +18,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "
 # bridge operating points
 
 def test_bridge_resistances_are_read_from_their_currents():
-    text = (CASES / "blocks_bridge.log").read_text()
+    text = (CASES / "blocks_bridge_log.txt").read_text()
     bridge = blocks.bridge_resistances(text, [1.8], [27.0])
     assert bridge["rp"] == pytest.approx([150e3])
     assert bridge["rn"] == pytest.approx([144e3])
@@ -31,13 +31,13 @@ def test_bridge_resistances_are_read_from_their_currents():
 
 
 def test_bridge_current_of_the_wrong_sign_fails():
-    text = (CASES / "blocks_bridge.log").read_text().replace("irda = 4.5e-06", "irda = -4.5e-06")
+    text = (CASES / "blocks_bridge_log.txt").read_text().replace("irda = 4.5e-06", "irda = -4.5e-06")
     with pytest.raises(ModelError, match="wrong sign"):
         blocks.bridge_resistances(text, [1.8], [27.0])
 
 
 def test_false_xhigh_operating_point_fails():
-    text = (CASES / "blocks_bridge.log").read_text().replace("xhigh_node = 1.79955", "xhigh_node = 350.2", 1)
+    text = (CASES / "blocks_bridge_log.txt").read_text().replace("xhigh_node = 1.79955", "xhigh_node = 350.2", 1)
     with pytest.raises(ModelError, match="false xhigh_po"):
         blocks.bridge_resistances(text, [1.8], [27.0])
 
@@ -48,7 +48,7 @@ def test_false_xhigh_operating_point_fails():
     ("irnb = -6.25e-06", "irnb = nan"),
 ])
 def test_missing_or_garbled_bridge_value_fails(old, new):
-    text = (CASES / "blocks_bridge.log").read_text().replace(old, new, 1)
+    text = (CASES / "blocks_bridge_log.txt").read_text().replace(old, new, 1)
     with pytest.raises(ModelError):
         blocks.bridge_resistances(text, [1.8], [27.0])
 
@@ -61,19 +61,19 @@ def test_printed_value_of_an_unknown_name_fails():
 # offset samples
 
 def test_offsets_add_the_pin_currents_through_the_bridge_impedance():
-    offsets = blocks.offsets_printed((CASES / "blocks_offset.log").read_text(), 3)
+    offsets = blocks.offsets_printed((CASES / "blocks_offset_log.txt").read_text(), 3)
     # 10 pA more into A reads as 0.535 uV more of A - B, 20 pA more into B as 1.07 uV less
     assert offsets == pytest.approx([-1.0e-6 + 0.535e-6, 3e-6, -1.07e-6])
 
 
 def test_unbiased_offset_run_fails():
-    text = (CASES / "blocks_offset.log").read_text().replace("biased = 1", "biased = 0", 1)
+    text = (CASES / "blocks_offset_log.txt").read_text().replace("biased = 1", "biased = 0", 1)
     with pytest.raises(ModelError, match="not biased"):
         blocks.offsets_printed(text, 3)
 
 
 def test_missing_offset_temperature_fails():
-    text = (CASES / "blocks_offset.log").read_text().rsplit("Doing analysis", 1)[0]
+    text = (CASES / "blocks_offset_log.txt").read_text().rsplit("Doing analysis", 1)[0]
     with pytest.raises(ModelError):
         blocks.offsets_printed(text, 3)
 
@@ -81,19 +81,19 @@ def test_missing_offset_temperature_fails():
 # DAC edge charge
 
 def test_edge_charge_is_the_extra_charge_per_extra_pair():
-    text = (CASES / "blocks_edge.log").read_text()
+    text = (CASES / "blocks_edge_log.txt").read_text()
     assert blocks.edge_charge(text, 1.8, 1) == pytest.approx(0.05e-12)
     assert blocks.edge_charge(text, 1.8, 2) == pytest.approx(0.025e-12)
 
 
 def test_edge_charge_takes_the_sign_of_the_second_window():
-    text = (CASES / "blocks_edge.log").read_text().replace("window_b = 1.05e-12", "window_b = 0.95e-12")
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("window_b = 1.05e-12", "window_b = 0.95e-12")
     text = text.replace("window_difference = 5.0e-14", "window_difference = -5.0e-14")
     assert blocks.edge_charge(text, 1.8, 1) == pytest.approx(-0.05e-12)
 
 
 def test_edge_difference_that_disagrees_with_the_windows_fails():
-    text = (CASES / "blocks_edge.log").read_text().replace("window_difference = 5.0e-14", "window_difference = 5.0e-15")
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("window_difference = 5.0e-14", "window_difference = 5.0e-15")
     with pytest.raises(ModelError, match="do not differ"):
         blocks.edge_charge(text, 1.8, 1)
 
@@ -119,13 +119,13 @@ def test_edge_pwl_puts_each_d_edge_after_its_clock():
 
 
 def test_edge_run_without_choppers_fails():
-    text = (CASES / "blocks_edge.log").read_text().replace("ph1_low = 0.0", "ph1_low = 1.8")
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("ph1_low = 0.0", "ph1_low = 1.8")
     with pytest.raises(ModelError, match="choppers"):
         blocks.edge_charge(text, 1.8, 1)
 
 
 def test_garbled_edge_charge_fails():
-    text = (CASES / "blocks_edge.log").read_text().replace("window_a = 1.0e-12", "window_a = 1.0e-12x")
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("window_a = 1.0e-12", "window_a = 1.0e-12x")
     with pytest.raises(ModelError):
         blocks.edge_charge(text, 1.8, 1)
 
@@ -186,13 +186,13 @@ def test_garbled_or_missing_sweep_fails(tmp_path):
 # noise
 
 def test_int1_white_noise_leaves_flicker_and_the_bench_out():
-    vectors = blocks.raw_ascii(CASES / "blocks_noise.raw")
+    vectors = blocks.raw_ascii(CASES / "blocks_noise_raw.txt")
     # (5e-7^2 - 4e-7^2 + 2e-7^2) over a gain of 100 squared
     assert blocks.int1_white_density(vectors) == pytest.approx(1.3e-17)
 
 
 def test_truncated_raw_file_fails(tmp_path):
-    lines = (CASES / "blocks_noise.raw").read_text().splitlines()
+    lines = (CASES / "blocks_noise_raw.txt").read_text().splitlines()
     (tmp_path / "short.raw").write_text("\n".join(lines[:-2]) + "\n")
     with pytest.raises(ModelError):
         blocks.raw_ascii(tmp_path / "short.raw")
@@ -202,7 +202,7 @@ def test_truncated_raw_file_fails(tmp_path):
 
 
 def test_heard_body_is_not_added_twice():
-    vectors = blocks.raw_ascii(CASES / "blocks_noise.raw")
+    vectors = blocks.raw_ascii(CASES / "blocks_noise_raw.txt")
     with pytest.raises(ModelError, match="twice"):
         blocks.silent_bodies(vectors, {"r.xcore.x2.rbody": ("ibody", "probe")})
     assert blocks.silent_bodies(vectors, {"r.xbridge.xrna.rbody": ("ibody", "probe")}) == ["r.xbridge.xrna.rbody"]
@@ -305,6 +305,6 @@ def test_held_gain_with_a_level_missing_fails():
 
 
 def test_edge_run_that_had_not_settled_fails():
-    text = (CASES / "blocks_edge.log").read_text().replace("vg_before = -0.00181", "vg_before = -0.0791")
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("vg_before = -0.00181", "vg_before = -0.0791")
     with pytest.raises(ModelError, match="settled"):
         blocks.edge_charge(text, 1.8, 1)

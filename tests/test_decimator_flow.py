@@ -36,27 +36,27 @@ def test_garbled_or_missing_drc_report_fails():
 
 # antenna
 def test_last_antenna_check_counts_nets_and_pins():
-    assert decimator_flow.count_antenna(case("decimator_flow_route.log"), "net1\n") == 2
+    assert decimator_flow.count_antenna(case("decimator_flow_route_log.txt"), "net1\n") == 2
 
 
 def test_clean_antenna_check_counts_zero():
-    assert decimator_flow.count_antenna(case("decimator_flow_route_clean.log"), "") == 0
+    assert decimator_flow.count_antenna(case("decimator_flow_route_clean_log.txt"), "") == 0
 
 
 def test_log_without_antenna_check_fails():
     with pytest.raises(FlowError):
-        decimator_flow.count_antenna(case("decimator_flow_route_no_check.log"), "")
+        decimator_flow.count_antenna(case("decimator_flow_route_no_check_log.txt"), "")
 
 
 def test_report_entries_against_a_clean_log_fail():
     with pytest.raises(FlowError):
-        decimator_flow.count_antenna(case("decimator_flow_route_clean.log"), "Net: _0412_\n")
+        decimator_flow.count_antenna(case("decimator_flow_route_clean_log.txt"), "Net: _0412_\n")
 
 
 # slack
 def test_slack_is_read_for_setup_and_hold():
-    assert decimator_flow.parse_slack(case("decimator_flow_timing_slow.log")) == (896.4261, 0.7979)
-    assert decimator_flow.parse_slack(case("decimator_flow_timing_fast.log")) == (899.0134, -0.0937)
+    assert decimator_flow.parse_slack(case("decimator_flow_timing_slow_log.txt")) == (896.4261, 0.7979)
+    assert decimator_flow.parse_slack(case("decimator_flow_timing_fast_log.txt")) == (899.0134, -0.0937)
 
 
 @pytest.mark.parametrize("edit", [
@@ -68,23 +68,23 @@ def test_slack_is_read_for_setup_and_hold():
 ])
 def test_missing_repeated_or_garbled_slack_fails(edit):
     with pytest.raises(FlowError):
-        decimator_flow.parse_slack(edit(case("decimator_flow_timing_slow.log")))
+        decimator_flow.parse_slack(edit(case("decimator_flow_timing_slow_log.txt")))
 
 
 def test_unconstrained_design_fails():
     with pytest.raises(FlowError):
-        decimator_flow.parse_slack(case("decimator_flow_timing_unconstrained.log"))
+        decimator_flow.parse_slack(case("decimator_flow_timing_unconstrained_log.txt"))
 
 
 def test_clean_constraint_check_passes():
-    decimator_flow.check_constraints(case("decimator_flow_timing_slow.log"))
+    decimator_flow.check_constraints(case("decimator_flow_timing_slow_log.txt"))
 
 
 def test_missing_output_delay_or_missing_check_fails():
     with pytest.raises(FlowError):
-        decimator_flow.check_constraints(case("decimator_flow_timing_missing_output_delay.log"))
+        decimator_flow.check_constraints(case("decimator_flow_timing_missing_output_delay_log.txt"))
     with pytest.raises(FlowError):
-        decimator_flow.check_constraints(case("decimator_flow_timing_slow.log").replace("check_setup end\n", ""))
+        decimator_flow.check_constraints(case("decimator_flow_timing_slow_log.txt").replace("check_setup end\n", ""))
 
 
 def test_worst_slack_is_the_smallest_in_either_order():
