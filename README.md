@@ -95,7 +95,7 @@ The chopper phases follow the halves of CLK, so a duty-cycle error d leaves abou
 
 You need xschem, ngspice, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`, which the machine provides, and `signoff`, the project's sign-off command. A release needs the last line of every `signoff run` to read SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-    make                # netlists, the int1 core layout, and the converter once at tt and 27 C
+    make                # netlists, the int1 core layout, the decimator's benches and flow, and the converter once at tt and 27 C
     make check          # unit tests, then signoff run on every configuration in signoff/
     make decimator      # the decimator's Icarus benches and its OpenROAD flow on sky130hd
 
