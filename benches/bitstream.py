@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from model.loop import average_for_currents  # noqa: E402
+from model import sinc2  # noqa: E402
 from model.sinc2 import ModelError  # noqa: E402
 
 # bridge impedance at the virtual grounds, Rp, Rn and Rdac in parallel
@@ -154,21 +155,18 @@ def check_dac_states(time, edges, bits, dac, dac_bar, decision, threshold):
 
 def sinc2_weights(n):
     """Taps of a sinc2 filter of n clocks: 1, 2, ..., n, ..., 2, 1 over 2n - 1 clocks."""
-    if n < 1:
-        raise MeasurementError("a sinc2 filter needs at least one clock")
-    rising = np.arange(1, n + 1, dtype=float)
-    return np.concatenate([rising, rising[-2::-1]])
+    try:
+        return sinc2.weights(n)
+    except ModelError as error:
+        raise MeasurementError(str(error))
 
 
 def sinc2_average(bits, n):
     """sinc2-weighted average of the last 2n - 1 bits, normalised by n squared."""
-    bits = np.asarray(bits)
-    if bits.ndim != 1 or len(bits) < 2 * n - 1:
-        raise MeasurementError(f"{len(bits)} bits, a sinc2 of {n} clocks needs {2 * n - 1}")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise MeasurementError("a bit is neither 0 nor 1")
-    window = bits[len(bits) - (2 * n - 1):]
-    return float(np.dot(sinc2_weights(n), window) / n ** 2)
+    try:
+        return sinc2.average(bits, n)
+    except ModelError as error:
+        raise MeasurementError(str(error))
 
 
 def ideal_average(difference_high, difference_low):

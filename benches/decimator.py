@@ -115,7 +115,7 @@ def compile_testbench(folder, top):
         if not os.path.isfile(path):
             raise BenchError(f"{path}: no such file")
     program = os.path.join(folder, f"{top}.vvp")
-    run_tool(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", program, source, RTL], folder)
+    run_tool(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", TESTBENCHES, "-s", top, "-o", program, source, RTL], folder)
     return program
 
 
