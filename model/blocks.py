@@ -57,8 +57,6 @@ D_DELAY = 20e-9
 D_EDGE = 1e-9
 
 # temperature of the chopped-gain transient
-GAIN_CELSIUS = 27.0
-
 # feedforward weight of the comparator and int2, design values
 WEIGHT_INT1 = 1.5
 G2 = 5e-6
@@ -616,7 +614,7 @@ def edge_bits(mu):
     first, second = EDGE_PATTERNS[mu]
     if first.count("1") != second.count("1") or first[0] != second[0] or len(first) != len(second):
         raise ModelError(f"the edge patterns at mu = {mu} differ in duty, length or first bit")
-    bits = (first * EDGE_SETTLE)[-EDGE_SETTLE:] + first + second + second[:2]
+    bits = (first * EDGE_SETTLE)[-EDGE_SETTLE:] + first + second + second[:1]
     return [int(bit) for bit in bits], (EDGE_SETTLE, EDGE_SETTLE + len(first), EDGE_SETTLE + 2 * len(first))
 
 
@@ -701,17 +699,14 @@ def simulate(environment, workers=1):
 
     jobs = [(simulate_bridge, (corner,)), (simulate_transfer, (corner,)), (simulate_int1_noise, (corner,)),
             (simulate_bridge_noise, (corner,))]
-    jobs += [(simulate_gain, (corner, GAIN_CELSIUS))]
+    jobs += [(simulate_gain, (corner, celsius)) for celsius in TEMPERATURES]
     jobs += [(offset_sample, (corner, seed)) for seed in OFFSET_SEEDS]
     jobs += [(simulate_edge, (corner, celsius, mu)) for celsius in TEMPERATURES for mu in EDGE_PATTERNS]
     results = run_decks(jobs, workers)
-    (bridge, supplies), (transfers, held), int1_noise, bridge_density, chopped = results[:5]
-    samples = results[5:5 + len(OFFSET_SEEDS)]
-    edges = results[5 + len(OFFSET_SEEDS):]
-
-    # The chopped gain runs at one temperature. The others move it by the held-chopper gain's change.
-    reference = held[TEMPERATURES.index(GAIN_CELSIUS)]
-    gains = [chopped + value - reference for value in held]
+    (bridge, supplies), (transfers, held), int1_noise, bridge_density = results[:4]
+    gains = results[4:4 + len(TEMPERATURES)]
+    samples = results[4 + len(TEMPERATURES):4 + len(TEMPERATURES) + len(OFFSET_SEEDS)]
+    edges = results[4 + len(TEMPERATURES) + len(OFFSET_SEEDS):]
 
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = spent.ru_utime + spent.ru_stime - started.ru_utime - started.ru_stime
@@ -725,7 +720,6 @@ def simulate(environment, workers=1):
             "transfer": transfers,
             "gain_db": gains,
             "gain_held_db": held,
-            "gain_chopped_celsius": GAIN_CELSIUS,
             "noise_density": int1_noise,
             "offset_samples": [[sample[index] for sample in samples] for index in range(len(TEMPERATURES))],
             "offset_seeds": list(OFFSET_SEEDS),

@@ -62,7 +62,7 @@ cclkr clkr 0 5f
 * The integrator has no DC path: start it at mid supply.
 .ic v(y1p)={vdd/2} v(y1n)={vdd/2}
 
-.option reltol=1e-4 chgtol=1e-15
+.option reltol=3e-4 chgtol=1e-15
 .control
 set num_threads=1
 set noaskquit

@@ -5,7 +5,7 @@ SORBIT int1 gain with its choppers running
 
 .param tclock=2u
 .param level=0.2
-.param step_clock=9
+.param step_clock=12
 .param settle_clocks=4
 .param window_clocks=2
 .param tstep={1u + (step_clock + 0.25)*tclock}

@@ -46,6 +46,19 @@ Replacing clkgen's three xhigh_po delay resistors by res_high_po changed the loa
 
 Two more cuts were tried and dropped. A maximum step of 200 ns instead of 50 ns glitched D in a 40-clock run, and device bypass held D at mid-supply for a nanosecond, and neither saved more than a fifth.
 
+## Newton tolerances, trtol and the maximum step
+
+Three more changes were tried on the converged options, each on a copy of the decks, in 45-clock runs of the modulator bench at tt and -40 C (`signoff sim signoff/sorbit.toml modulator --corner tt --at temp=-40 --at clocks=45`, four runs side by side on a shared machine). Bits and D edges were compared with the run at the committed options by `benches/convergence.py`'s comparison over the first 30 bits.
+
+| Change to the committed options | Time points (rejected) | Newton iterations | CPU (s) | Bits and D edges |
+|---|---|---|---|---|
+| none | 44,905 (12,203) | 147,511 | 274 | reference |
+| vntol 1e-5, abstol 1e-10 | 44,607 (12,138) | 140,672 | 267 | 46 bits equal, edges within 1 ps |
+| trtol 0.7 | 39,446 (10,659) | 133,300 | 233 | bits part at clock 22 |
+| maximum step 100 ns | 44,349 (12,231) | 147,182 | 269 | 46 bits equal, edges within 1 ps |
+
+Looser Newton tolerances and a longer maximum step save 2 to 3 % each, and trtol 0.7 saves 15 % but no longer converges. None of them is used. A run spends about 3.3 Newton iterations a time point, and 27 % of its time points are rejected by the truncation error test at the clock edges. ngspice has no option that limits the growth of the step there.
+
 ## Where it stands
 
-With trtol 1 one modulator run of 425 clocks at tt and 27 C took about 20 CPU minutes. The options that the decks use now (chgtol 5e-16, trtol 0.5, converter_options.md) take about 1.4 times the time points, and in the CI run of commit f382e85 each converter run took 35 to 42 CPU minutes (ngspice process times, sampled while twelve simulations shared eight cores), against the 10 CPU minutes of the plan. A sign-off run simulates the converter twelve times: the modulator at tt for -40, 27 and 85 C, at the three corners for the agreement row (the tt run at 27 C twice, because signoff keeps a row with a temperature apart from one without), and the ends bench at two values of mu at three corners. Both stand in `signoff/pending`.
+In the CI run of commit a3aaee3 each modulator run took 1,774 to 2,008 CPU seconds and each ends run 1,576 to 1,788, with twelve simulations sharing eight cores. The twelve runs took 359 of the 478 CPU minutes of `signoff run`. Two of them, the modulator at tt and at tt with temp = 27, are the same simulation (1,364,710 Newton iterations each), because signoff keeps a row with a temperature apart from one without and the tt corner is at 27 C. The extracted int1 core has 112 transistors where its schematic has 66 instances, because the drawing splits the pair and the current sources into units and fingers and each is extracted as a device of its own. They are about a quarter of the converter's transistors. Reaching the plan's 10 CPU minutes a run needs about a third of today's device evaluations or time points, which the options cannot give: every one of the seven edge clusters of a clock is a comparator, flip-flop or chopper phase that the loop needs resolved. The figure stands in `signoff/pending`.
