@@ -90,8 +90,8 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - C2
      - A sign-off run cost about 148 CPU minutes, and options that resolve every decision cost about twice as much a run.
      - major
-     - The replica bridges are solved at the operating point after the run instead of through the transient (19 %), the warm-up is 25 clocks instead of 60 (8 %), and KLU is used. Seven clock edges a period take 86 % of the time points, and device bypass and a longer maximum step both glitched D (doc/notes/converter_cpu_time.md).
-     - ``.ci/run`` prints the CPU time of every sign-off run: 478.5 CPU minutes and 94 minutes on 8 cores in the CI run of commit a3aaee3. A converter run still takes 35 to 42 CPU minutes against 10, the model bench 11.3 to 11.9 CPU minutes a corner against about 5, and the sign-off runs together exceed the 180 CPU minutes of the plan: all three stand in ``signoff/pending`` (modulator_cpu_time, model_cpu_time, signoff_cpu_budget).
+     - The replica bridges are solved at the operating point after the run instead of through the transient (19 %), the warm-up is 25 clocks instead of 60 (8 %), and KLU is used. Seven clock edges a period take 86 % of the time points, and device bypass and a longer maximum step both glitched D. Looser Newton tolerances and a 100 ns step saved 2 to 3 % each, and trtol 0.7 parted the bits at clock 22 (doc/notes/converter_cpu_time.md).
+     - ``.ci/run`` prints the CPU time of every sign-off run: 478.5 CPU minutes and 94 minutes on 8 cores in the CI run of commit a3aaee3. A converter run still took 26 to 34 CPU minutes there against 10, the model bench 11 to 14 CPU minutes a corner against about 5, and the sign-off runs together exceed the 180 CPU minutes of the plan: all three stand in ``signoff/pending`` (modulator_cpu_time, model_cpu_time, signoff_cpu_budget).
    * - C3
      - The offset bench reported A - B under resistive feedback, so a DC current that the input chopper injects into the virtual grounds, which the converter integrates on C1, was not seen. Its source impedance was 42 kohm and its chopper phases were ideal pulses.
      - minor

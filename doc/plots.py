@@ -105,7 +105,11 @@ def main(argv):
     parser.add_argument("spec", help="spec folder of a signoff run (build/signoff/sorbit/spec)")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--source", required=True, help="the run, named on every plot")
+    parser.add_argument("--loop-spec", help="spec folder of the int1_loop run, if another run's")
+    parser.add_argument("--loop-source", help="that run, named on its plot")
     args = parser.parse_args(argv)
+    if bool(args.loop_spec) != bool(args.loop_source):
+        parser.error("--loop-spec and --loop-source go together")
     os.makedirs(args.out, exist_ok=True)
     try:
         plot_by_temperature(args.spec, args.out, args.source, "average", "bitstream average",
@@ -113,7 +117,7 @@ def main(argv):
         plot_by_temperature(args.spec, args.out, args.source, "readout_error_mk",
                             "readout error after first-order fit (mK)", "readout_error.png")
         plot_resolution(args.spec, args.out, args.source)
-        plot_loop_gain(args.spec, args.out, args.source)
+        plot_loop_gain(args.loop_spec or args.spec, args.out, args.loop_source or args.source)
     except (PlotError, OSError, ValueError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -44,17 +44,17 @@ It removes the bridge's own curvature (3.8 K after a first-order fit) to 4 mK at
 
 ## Performance
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit a3aaee3 (`signoff run signoff/sorbit.toml` and `signoff/int1_core.toml`). Worst is the worst value over the corners and the margin is taken against the limit from it. For the two model rows that are still open the card reading stands in, and the simulated reading is given beside it.
+The transistor and flow figures below come from one run of `.ci/run` on a fresh clone of commit a3aaee3 (`signoff run signoff/sorbit.toml` and `signoff/int1_core.toml`), whose circuits and bench decks are unchanged since. The model figures come from the model bench at each corner on commit 9a6115b (`signoff sim signoff/sorbit.toml model --corner CORNER`). Worst is the worst value over the corners and the margin is taken against the limit from it. For the two model rows that are still open the card reading stands in, and the simulated reading is given beside it.
 
 | Row | Limit | Worst (corner) | Margin | Source |
 |---|---|---|---|---|
-| resolution, 10 ms, card | at most 5 mK rms | 1.74 (slow_cold) | 3.26 mK | model |
-| resolution, 10 ms, simulated | at most 5 mK rms | 8.61 (slow_cold) | -3.61 mK, open | model |
-| readout_error, card | at most 20 mK | 18.7 (fast_hot) | 1.3 mK | model |
-| readout_error, simulated | at most 20 mK | 54.5 (fast_hot) | -34.5 mK, open | model |
+| resolution, 10 ms, card | at most 5 mK rms | 1.66 (slow_cold) | 3.34 mK | model |
+| resolution, 10 ms, simulated | at most 5 mK rms | 8.62 (slow_cold) | -3.62 mK, open | model |
+| readout_error, card | at most 20 mK | 18.8 (fast_hot) | 1.2 mK | model |
+| readout_error, simulated | at most 20 mK | 55.1 (fast_hot) | -35.1 mK, open | model |
 | range_low | at least 0.15 | 0.338 (tt) | 0.188 | model, card |
 | range_high | at most 0.85 | 0.654 (slow_cold) | 0.196 | model, card |
-| resolution_stretch | at most 1 mK rms | 8.61 (slow_cold) | missed (stretch) | model |
+| resolution_stretch | at most 1 mK rms | 8.62 (slow_cold) | missed (stretch) | model |
 | supply_sensitivity | at most 50 mK/V | 482 (slow_cold) | missed (stretch) | model, simulated |
 | agreement | at most 0.01 | 7.5e-05 (tt) | 0.0099 | transistors against model |
 | function_typical | at most 0.01 | 2.86e-05 (tt, 27 C) | 0.00997 | transistors, extracted int1 core |
@@ -108,9 +108,9 @@ The int1 core as drawn by layout/int1_core.tcl: the lvt input pair in a common c
 
 These stand open in `signoff/pending`, each with its reason and best figure.
 
-- The model's resolution at slow_cold reads 8.6 mK as simulated against 1.7 mK on the card, and its readout error at fast_hot 54.5 mK as simulated against 18.7 mK on the card. The card readings stand in. Near mu = 1/2 the DAC edge charge (about 2 fC a rising and falling edge at -40 C) makes the number of edges in a conversion window, and so the code, spread more than noise does (doc/notes/model_edge_charge_tones.md).
+- The model's resolution at slow_cold reads 8.6 mK as simulated against 1.7 mK on the card, and its readout error at fast_hot 55.1 mK as simulated against 18.8 mK on the card. The card readings stand in. Near mu = 1/2 the DAC edge charge (about 2 fC a rising and falling edge at -40 C) makes the number of edges in a conversion window, and so the code, spread more than noise does (doc/notes/model_edge_charge_tones.md).
 - The supply sensitivity (a stretch row) reads about 475 mK/V as simulated and 126 mK/V on the card, against 50 mK/V. The kit's xhigh_po body has a substrate voltage coefficient, so Rn and Rdac, whose substrate is VSS and whose inner end sits at VDD/2, move with the supply while Rp does not (doc/notes/model_supply_sensitivity.md).
 - int1's chopped gain is 70.1 dB at fast_hot, just above its 70 dB row, and 68.6 dB at ff, 85 C and 1.62 V, a crossing outside the corners.
 - int1 holds its settled virtual grounds within 2 mV near mu = 1/2 at tt and slow_cold, but reads up to 4 mV at the ends of the range at fast_hot.
-- A converter run costs 35 to 42 CPU minutes and the model bench about 12.5 CPU minutes a corner, so the sign-off runs of CI exceed their CPU budget.
+- A converter run costs 26 to 34 CPU minutes and the model bench 11 to 14 CPU minutes a corner, so the sign-off runs of CI exceed their CPU budget.
 - The transistor readout has not yet been compared with the model's curvature over 1000-clock runs at the card ratios: `make linearity` is built but has not been run.
