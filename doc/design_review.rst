@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - The readout-error row could not fail: within a corner only the resistors moved with temperature, and a first-order fit removes every constant.
      - major
      - The model takes offset, int1 transfer, switch resistance and DAC edge timing at -40, 27 and 85 C.
-     - ``tests/test_model_figures.py``: an offset drift of 50, 0 and 50 uV at -40, 27 and 85 C raises readout_error by the computed residual (about 43 mK as simulated). The model bench (model/blocks.py) takes the bridge, int1's transfer, gain, noise, offset samples and DAC edge charge at -40, 27 and 85 C at each corner. ``make linearity`` (benches/linearity.py) is built but has not been run (pending ``model_linearity``).
+     - ``tests/test_model_figures.py``: an offset drift of 50, 0 and 50 uV at -40, 27 and 85 C raises readout_error by the computed residual (about 43 mK as simulated). The model bench (model/blocks.py) takes the bridge, int1's transfer, gain, noise, offset samples and DAC edge charge at -40, 27 and 85 C at each corner. ``make linearity`` (benches/linearity.py, doc/linearity.md) ran once at tt: the transistor and model curvatures differ by 2.4e-5 in mu, about 10 mK on the card, with the cause not found (pending ``model_linearity``).
    * - R3
      - With the SR latch driving the DAC, each edge lands after the comparator's input-dependent resolution time, about 9.5 mK after the fit.
      - major

@@ -41,3 +41,15 @@ def test_card_ratios_rise_with_temperature_across_one_half():
     ratios = linearity.card_ratios(blocks)
     assert np.all(np.diff(ratios) > 0)
     assert ratios[0] < 0.5 < ratios[2]
+
+
+def test_a_run_with_a_retiming_miss_or_a_glitch_gives_no_point():
+    clean = {"average": 0.5, "ideal": 0.5, "retiming_misses": 0, "dac_glitches": 0}
+    assert linearity.resolved(dict(clean)) == clean
+    for name in ("retiming_misses", "dac_glitches"):
+        with pytest.raises(MeasurementError, match=name.replace("_", " ")):
+            linearity.resolved({**clean, name: 1})
+        missing = dict(clean)
+        del missing[name]
+        with pytest.raises(MeasurementError, match="no " + name):
+            linearity.resolved(missing)

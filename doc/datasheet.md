@@ -113,4 +113,4 @@ These stand open in `signoff/pending`, each with its reason and best figure.
 - int1's chopped gain is 70.1 dB at fast_hot, just above its 70 dB row, and 68.6 dB at ff, 85 C and 1.62 V, a crossing outside the corners.
 - int1 holds its settled virtual grounds within 2 mV near mu = 1/2 at tt and slow_cold, but reads up to 4 mV at the ends of the range at fast_hot.
 - A converter run costs 26 to 34 CPU minutes and the model bench 11 to 14 CPU minutes a corner, so the sign-off runs of CI exceed their CPU budget.
-- The transistor readout has not yet been compared with the model's curvature over 1000-clock runs at the card ratios: `make linearity` is built but has not been run.
+- Over 1000-clock runs from the bench bridge at the card ratios of -40, 20 and 85 C (doc/linearity.md, `make linearity` at tt, schematic with the extracted core), the transistor readout errs by -2.3e-6, -1.1e-6 and 1.97e-5 in mu and the model by -5.9e-6, 6.4e-6 and -1.16e-5. The two curvatures differ by 2.4e-5, about 10 mK at the card's sensitivity, and the cause has not been found.
