@@ -56,7 +56,6 @@ EDGE_STEP = 100e-9
 D_DELAY = 20e-9
 D_EDGE = 1e-9
 
-# temperature of the chopped-gain transient
 # feedforward weight of the comparator and int2, design values
 WEIGHT_INT1 = 1.5
 G2 = 5e-6
