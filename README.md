@@ -115,7 +115,7 @@ The CPU table of a converter run (by event and by block) is in doc/notes/convert
 
 ### CPU time
 
-One converter run of 425 clocks took 26 to 34 CPU minutes in the CI run above (1,576 to 2,008 s by ngspice's own count) with the options of benches/converter_options.inc, against the 10 of the plan, and `signoff run signoff/sorbit.toml` simulates the converter twelve times. Two of them, the modulator at tt and at tt with temp = 27, are the same simulation, because signoff keeps a row with a temperature apart from one without. The model bench took 11.3 to 11.9 CPU minutes a corner in that run, against about 5, most of it in its DAC edge transients, and 13.4 to 14.1 in the runs of commit 9a6115b on a busier machine, which simulate the chopped gain at three temperatures. The planted Rn fault runs it again at every corner. The CI run above spent 478.5 CPU minutes in its sign-off runs (printed at the end of `.ci/run`) and 94 minutes on 8 cores, over the 180 CPU minutes of the plan, so a machine with 2 cores would not finish it within two hours. All three stand in `signoff/pending`, and doc/notes/converter_cpu_time.md says where the converter's time goes.
+One converter run of 425 clocks took 26 to 34 CPU minutes in the CI run above (1,576 to 2,008 s by ngspice's own count) with the options of benches/converter_options.inc, against the 10 of the plan, and `signoff run signoff/sorbit.toml` simulates the converter twelve times. Two of them, the modulator at tt and at tt with temp = 27, are the same simulation, because signoff keeps a row with a temperature apart from one without. The model bench took 11.3 to 11.9 CPU minutes a corner in that run, against about 5, most of it in its DAC edge transients, and 13.4 to 14.1 in the runs of commit 9a6115b on a busier machine, which simulate the chopped gain at three temperatures. The planted Rn fault runs it again at every corner. The CI run above spent 478.5 CPU minutes in its sign-off runs (printed at the end of `.ci/run`) and 94 minutes on 8 cores, over the 180 CPU minutes of the plan, so a machine with 2 cores would not finish it within two hours. The CI run of commit 2340d23 spent 679.3 CPU minutes and 119 minutes, with the same Newton iteration counts in every converter run and the same figures, on a slower machine. All three stand in `signoff/pending`, and doc/notes/converter_cpu_time.md says where the converter's time goes.
 
 ## Repository
 
