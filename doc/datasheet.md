@@ -112,5 +112,5 @@ These stand open in `signoff/pending`, each with its reason and best figure.
 - The supply sensitivity (a stretch row) reads about 475 mK/V as simulated and 126 mK/V on the card, against 50 mK/V. The kit's xhigh_po body has a substrate voltage coefficient, so Rn and Rdac, whose substrate is VSS and whose inner end sits at VDD/2, move with the supply while Rp does not (doc/notes/model_supply_sensitivity.md).
 - int1's chopped gain is 70.1 dB at fast_hot, just above its 70 dB row, and 68.6 dB at ff, 85 C and 1.62 V, a crossing outside the corners.
 - int1 holds its settled virtual grounds within 2 mV near mu = 1/2 at tt and slow_cold, but reads up to 4 mV at the ends of the range at fast_hot.
-- A converter run costs 26 to 34 CPU minutes and the model bench 11 to 14 CPU minutes a corner, so the sign-off runs of CI exceed their CPU budget.
+- A converter run costs 26 to 53 CPU minutes and the model bench 11 to 17 CPU minutes a corner, depending on the machine (CI runs of commits a3aaee3 and 2340d23), so the sign-off runs of CI exceed their CPU budget.
 - Over 1000-clock runs from the bench bridge at the card ratios of -40, 20 and 85 C (doc/linearity.md, `make linearity` at tt, schematic with the extracted core), the transistor readout errs by -2.3e-6, -1.1e-6 and 1.97e-5 in mu and the model by -5.9e-6, 6.4e-6 and -1.16e-5. The two curvatures differ by 2.4e-5, about 10 mK at the card's sensitivity, and the cause has not been found.
