@@ -197,5 +197,8 @@ if tolerance_shift_ps gt 5
   quit 1
 end
 echo "d_spread_ps = $&d_spread_ps"
+
+* CPU time of the run, for the sign-off's list of long simulations
+rusage time
 .endc
 .end

@@ -13,6 +13,7 @@ import numpy as np
 
 from model.loop import ideal_bitstream
 from model.sinc2 import DECIMATION, ModelError, code
+from cpu_time import own_seconds  # noqa: E402
 
 RTL = os.path.join(ROOT, "rtl", "sinc2.sv")
 TESTBENCHES = os.path.join(ROOT, "benches", "decimator")
@@ -191,4 +192,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    code = main(sys.argv)
+
+    # CPU time of the bench and its tools, for the sign-off's list of long simulations
+    print(f"decimator: {own_seconds():.1f} CPU seconds in all, its tools included")
+    sys.exit(code)

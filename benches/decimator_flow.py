@@ -8,6 +8,8 @@ import subprocess
 import sys
 import time
 
+from cpu_time import own_seconds
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW = os.path.join(ROOT, "flow")
 CONFIG = os.path.join(FLOW, "config.mk")
@@ -189,4 +191,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    code = main(sys.argv)
+
+    # CPU time of the bench and its tools, for the sign-off's list of long simulations
+    print(f"decimator_flow: {own_seconds():.1f} CPU seconds in all, its tools included")
+    sys.exit(code)

@@ -162,5 +162,8 @@ end
 let gain_db = 20*log10(abs(vout_difference/vin_difference))
 echo "gain_sign = $&gain_sign"
 echo "gain_db = $&gain_db"
+
+* CPU time of the run, for the sign-off's list of long simulations
+rusage time
 .endc
 .end

@@ -128,5 +128,8 @@ else
   echo a phase-margin measure did not run
   quit 1
 end
+
+* CPU time of the run, for the sign-off's list of long simulations
+rusage time
 .endc
 .end

@@ -89,5 +89,8 @@ let ugf_khz = ugf/1e3
 echo "ugf_khz = $&ugf_khz"
 echo "pm_cm_deg = $&pm"
 echo "t_dc_db = $&t_dc_db"
+
+* CPU time of the run, for the sign-off's list of long simulations
+rusage time
 .endc
 .end

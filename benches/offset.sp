@@ -129,5 +129,8 @@ else
   echo the offset measures did not run
   quit 1
 end
+
+* CPU time of the run, for the sign-off's list of long simulations
+rusage time
 .endc
 .end

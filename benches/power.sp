@@ -54,5 +54,8 @@ meas tran energy_from find energy at=$&tfrom
 meas tran energy_to find energy at=$&tstop
 let power_uw = -1e6 * (energy_to - energy_from)/(tstop - tfrom)
 echo "power_uw = $&power_uw"
+
+* CPU time of the run, for the sign-off's list of long simulations
+rusage time
 .endc
 .end

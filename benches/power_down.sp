@@ -126,5 +126,8 @@ if (high_max gt 0.1*vdd) | (low_min lt 0.9*vdd) | (ena_max gt 0.1*vdd)
 end
 echo "analog clocks off with EN low: PH1, PH2, CLKC and CLKR low, PH1B and PH2B high"
 echo "off_current_ua = $&off_current_ua"
+
+* CPU time of the run, for the sign-off's list of long simulations
+rusage time
 .endc
 .end

@@ -85,5 +85,8 @@ end
 let iref1_ua = 1e6 * iref1_second
 echo "iref1_ua = $&iref1_ua"
 echo "settle_us = $&settle_us"
+
+* CPU time of the run, for the sign-off's list of long simulations
+rusage time
 .endc
 .end

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import resource
 import sys
 import time
 
@@ -108,4 +109,10 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    code = main(sys.argv[1:])
+
+    # CPU time of the bench and its simulators, for the sign-off's list of long simulations
+    own, simulators = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + simulators.ru_utime + simulators.ru_stime
+    print(f"model: {seconds:.1f} CPU seconds in all, its simulations included", flush=True)
+    sys.exit(code)

@@ -31,3 +31,14 @@ def test_exit_status_of_the_command_is_kept(tmp_path):
 def test_missing_command_fails(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "record")])
     assert done.returncode != 0
+
+
+def test_wall_clock_is_recorded_apart_from_cpu(tmp_path):
+    # a sleeping child takes wall clock and next to no CPU
+    sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+    from signoff_cpu import read_record
+    code, record = run(tmp_path, "sh", "-c", "sleep 0.6")
+    assert code == 0
+    cpu, wall = read_record(str(record))
+    assert 0.55 <= wall < 3
+    assert cpu < 0.3

@@ -1,0 +1,97 @@
+"""CPU time of the sign-off runs and of their longest simulations"""
+
+import glob
+import os
+import re
+import sys
+
+RECORD = re.compile(r"^([0-9.]+) CPU seconds \([0-9.]+ CPU minutes\), ([0-9.]+) s of wall clock")
+
+# ngspice's rusage report, or a command bench's own count of itself and its simulators
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+COMMAND = re.compile(r"\b([0-9.]+) CPU seconds in all\b")
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    """CPU and wall-clock seconds of one sign-off run, from its record."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no CPU time was recorded")
+    with open(path) as handle:
+        line = handle.readline().strip()
+    match = RECORD.match(line)
+    if not match:
+        raise RecordError(f"{path}: not a CPU time record: {line!r}")
+    return float(match.group(1)), float(match.group(2))
+
+
+def simulation_seconds(log):
+    """CPU seconds that one run's log reports, or None where it reports none."""
+    seconds = None
+    with open(log, errors="replace") as handle:
+        for line in handle:
+            for pattern in (ANALYSIS, COMMAND):
+                match = pattern.search(line)
+                if match:
+                    seconds = float(match.group(1))
+    return seconds
+
+
+def simulations(folder):
+    """Every run of a sign-off folder with the CPU seconds that its log reports."""
+    if not os.path.isdir(folder):
+        raise RecordError(f"{folder}: no sign-off run folder")
+    runs = []
+    for log in sorted(glob.glob(os.path.join(folder, "**", "run.log"), recursive=True)):
+        runs.append((os.path.relpath(os.path.dirname(log), folder), simulation_seconds(log)))
+    return runs
+
+
+def summary(records, count=5):
+    """Lines for each sign-off run, all together, and the longest simulations."""
+    lines = []
+    total_cpu = total_wall = 0.0
+    timed = []
+    untimed = []
+    for record in records:
+        name = os.path.splitext(os.path.basename(record))[0]
+        cpu, wall = read_record(record)
+        total_cpu += cpu
+        total_wall += wall
+        lines.append(f"{name}: {cpu / 60:.1f} CPU minutes, {wall / 60:.1f} minutes of wall clock")
+        folder = os.path.join(os.path.dirname(record), "signoff", name)
+        for run, seconds in simulations(folder):
+            if seconds is None:
+                untimed.append(f"{name} {run}")
+            else:
+                timed.append((seconds, f"{name} {run}"))
+    lines.append(f"every sign-off run together: {total_cpu / 60:.1f} CPU minutes, "
+                 f"{total_wall / 60:.1f} minutes of wall clock")
+    timed.sort(reverse=True)
+    lines.append(f"the {min(count, len(timed))} longest simulations, by ngspice's analysis time "
+                 "or a command bench's own count:")
+    lines += [f"  {seconds / 60:6.1f} CPU minutes  {where}" for seconds, where in timed[:count]]
+    if untimed:
+        lines.append(f"  {len(untimed)} runs report no CPU time: {', '.join(untimed)}")
+    return lines
+
+
+def main(argv):
+    if not argv:
+        print("usage: signoff_cpu.py RECORD ...  (build/NAME.cpu, beside build/signoff/NAME)", file=sys.stderr)
+        return 2
+    try:
+        lines = summary(argv)
+    except RecordError as error:
+        print(f"signoff_cpu: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(f"signoff_cpu: {line}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
