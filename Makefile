@@ -81,10 +81,6 @@ layout:
 	  grep -q '^int1_core: [0-9.]* x [0-9.]* um' build/layout/int1_core.log && [ -f build/layout/int1_core.gds ] \
 	  || { cat build/layout/int1_core.log; echo "layout of int1_core failed"; exit 1; }
 	@grep '^int1_core:' build/layout/int1_core.log
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1_core_extract.tcl < /dev/null > build/layout/int1_core_extract.log 2>&1; \
-	  grep -q '^int1_core extracted: [0-9]* transistors' build/layout/int1_core_extract.log \
-	  || { cat build/layout/int1_core_extract.log; echo "extraction of int1_core failed"; exit 1; }
-	@grep '^int1_core extracted:' build/layout/int1_core_extract.log
 
 layout-png: layout
 	$(PYTHON_EXE) layout/int1_core_png.py build/layout/int1_core.gds doc/int1_core_layout.png

@@ -10,6 +10,8 @@ SORBIT converter bitstream against its resistor ratio
 .csparam tclock={tclock}
 .csparam tenable={tenable}
 .csparam clocks={clocks}
+.csparam tpower={tenable + 25 * tclock}
+.csparam supply={vdd}
 
 * supply, clock and enable
 .include benches/converter_stimulus.inc
@@ -23,7 +25,7 @@ xdut vdd 0 clk en bs sorbit
 
 .control
 set num_threads=1
-save v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q)
+save v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q) i(vsupply)
 
 * check the operating point
 op
@@ -44,6 +46,13 @@ end
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
 rusage all
+
+* supply power at the corner's own supply and temperature, after 25 warm-up clocks
+let energy = integ(-i(vsupply) * supply)
+meas tran energy_from find energy at=$&tpower
+let last = length(time) - 1
+let supply_power_uw = 1e6 * (energy[last] - energy_from)/(time[last] - tpower)
+echo "supply_power_uw = $&supply_power_uw"
 wrdata bitstream.dat v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q)
 .endc
 .end
