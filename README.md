@@ -93,13 +93,36 @@ The chopper phases follow the halves of CLK, so a duty-cycle error d leaves abou
 
 ## Building and testing
 
-You need xschem, ngspice, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`, which the machine provides, and `signoff`, the project's sign-off command. A release needs the last line of every `signoff run` to read SIGNOFF PASS. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The machine provides the tools, and `.ci/run` installs the few that it lacks:
+
+| Tool | Used by |
+|---|---|
+| the SKY130 PDK (sky130A) under `PDK_ROOT` | every netlist, layout and simulation |
+| xschem | the leaf cells' netlists |
+| ngspice 45 | every transistor bench and the model's block simulations |
+| Magic and netgen | the int1 core layout, its extraction and LVS |
+| KLayout, and its Python module in `PYTHON_EXE` | DRC; `make layout-png` |
+| Icarus Verilog (iverilog, vvp) | the decimator's testbenches |
+| Yosys and OpenROAD, with OpenROAD-flow-scripts under `FLOW_HOME` | the decimator's flow on sky130hd |
+| Python 3 with numpy, and pytest | the model, the measurement scripts, `make test` |
+| matplotlib | `make plots` only |
+| GNU make | every target |
+| `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
+
+These are the commands, with the time each took on an 8-core machine:
 
     make                # netlists, the int1 core layout, the decimator's benches and flow, and the converter once at tt and 27 C
-    make check          # unit tests, then signoff run on every configuration in signoff/
-    make decimator      # the decimator's Icarus benches and its OpenROAD flow on sky130hd
+    make test           # the unit tests of the model and the measurement scripts (about 1 minute)
+    make check          # make test, then signoff run on every configuration in signoff/
+    make decimator      # the decimator's Icarus benches and its OpenROAD flow on sky130hd (about 4 CPU minutes)
 
-`make` prints the sinc2-weighted bitstream average over 400 clocks, the ideal average from the replica bridges, their difference (`error`), the retiming misses and the CPU time of the run. It exits 0 whenever the run gave its figures. Judging the rows is the work of `make check`. CI runs `.ci/run`, which installs what it uses, calls `make check`, prints `signoff/pending` and the CPU time of every sign-off run.
+`make` prints the sinc2-weighted bitstream average over 400 clocks, the ideal average from the replica bridges, their difference (`error`), the retiming misses, the supply power and the CPU time of the run. It exits 0 whenever the run gave its figures, and judging the rows is the work of `make check`. CI runs `.ci/run`, which installs what it uses, calls `make check`, prints `signoff/pending`, and ends with the CPU and wall-clock minutes of every sign-off run, of all together, and of the five longest simulations.
+
+### Words used here
+
+A row is a line of the specification's limits, judged by `signoff` from a bench's figure at each corner. A project row is one that this design adds to the specification's own, such as the retiming rows or int1_chopped_gain. A stretch row is printed and gates nothing. A row or part that is not met yet stands in `signoff/pending` with its reason and best figure, and `signoff run` then ends SIGNOFF OPEN in place of SIGNOFF FAIL. A pending reason that starts with `tool:` marks a figure that fails only because of the simulator, with the project's own figure standing in for it.
+
+ngspice drops the temperature coefficient of the res_xhigh_po body, so the simulated Rn and Rdac do not move with temperature. The model therefore gives every temperature figure twice: as simulated, and on the card, which means with the kit model card's coefficient (-2.47e-3/K at 2 kohm/sq) restored. A die follows the card reading.
 
 These recorded runs stay outside CI:
 
