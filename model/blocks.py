@@ -8,6 +8,7 @@ import resource
 import string
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -38,8 +39,7 @@ TRANSFER_RAMP = 20e-3
 HELD_LEVELS = (0.1, -0.1)
 HELD_SPAN = 100e-6
 
-# Three offset samples: each costs about 30 CPU seconds for the three
-# temperatures, and the edge runs already take most of the corner's budget.
+# Three offset samples, each about 17 CPU seconds for the three temperatures
 OFFSET_SEEDS = (1, 2, 3)
 BRIDGE_OHMS = 53.5e3
 
@@ -49,10 +49,14 @@ EDGE_PATTERNS = {
     0.5: ("1100", "1010"),
     0.75: ("11111100", "11101110"),
 }
-# int1 took ten clocks to recover from the start at slow_cold and -40 C
-EDGE_SETTLE = 12
+# Clocks before the first window, at the patterns' duty and ending on their
+# last bit, so that the windows start near int1's starting output difference
+EDGE_LEAD = {0.25: "1000", 0.5: "10", 0.75: "1110"}
 SETTLED_VG = 5e-3
 EDGE_STEP = 100e-9
+# quiet start with CLK held low, settled within 10 us at slow_cold and -40 C
+EDGE_QUIET = 20e-6
+EDGE_QUIET_STEP = 200e-9
 D_DELAY = 20e-9
 D_EDGE = 1e-9
 
@@ -127,20 +131,35 @@ def run_deck(corner, template, name, values):
     started = time.time()
     with open(log, "w") as output:
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=NGSPICE_MINUTES * 60)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, env=environment)
         except FileNotFoundError:
             raise ModelError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"{deck}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(NGSPICE_MINUTES * 60, stop)
+        timer.start()
+        try:
+            # wait4 gives this process's own CPU time, also with several decks running at once
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise ModelError(f"{deck}: ngspice ran past {NGSPICE_MINUTES} minutes")
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise ModelError(f"{deck}: ngspice exited with {done.returncode}, see {log}")
+    if process.returncode != 0:
+        raise ModelError(f"{deck}: ngspice exited with {process.returncode}, see {log}")
     errors = [match.group(0) for match in _ERROR.finditer(text)]
     if errors:
         line = next(line for line in text.splitlines() if _ERROR.search(line))
         raise ModelError(f"{deck}: {line.strip()} (see {log})")
-    print(f"blocks: {name} done in {time.time() - started:.1f} s", flush=True)
+    print(f"blocks: {name} done in {time.time() - started:.1f} s, {usage.ru_utime + usage.ru_stime:.1f} CPU s",
+          flush=True)
     return text
 
 
@@ -611,10 +630,14 @@ def offsets_printed(text, count):
 def edge_bits(mu):
     """The whole D sequence, and the clocks at which each window starts."""
     first, second = EDGE_PATTERNS[mu]
+    lead = EDGE_LEAD[mu]
     if first.count("1") != second.count("1") or first[0] != second[0] or len(first) != len(second):
         raise ModelError(f"the edge patterns at mu = {mu} differ in duty, length or first bit")
-    bits = (first * EDGE_SETTLE)[-EDGE_SETTLE:] + first + second + second[:1]
-    return [int(bit) for bit in bits], (EDGE_SETTLE, EDGE_SETTLE + len(first), EDGE_SETTLE + 2 * len(first))
+    if lead.count("1") * len(first) != first.count("1") * len(lead) or lead[-1] != first[-1]:
+        raise ModelError(f"the lead-in at mu = {mu} differs in duty or last bit from the patterns")
+    bits = lead + first + second + second[:1]
+    start = len(lead)
+    return [int(bit) for bit in bits], (start, start + len(first), start + 2 * len(first))
 
 
 def pairs(pattern):
@@ -640,16 +663,21 @@ def simulate_edge(corner, celsius, mu):
     first_edge = 0.5e-6
     header = header_variant(corner, f"header_edge_{celsius:g}.spice", temperature=celsius)
     boundaries = [first_edge + clock * PERIOD + PERIOD / 4 for clock in windows]
-    stop = first_edge + len(bits) * PERIOD
-    lines = [f"tran 5n {stop:.9g} 0 {EDGE_STEP:.3g}", "let q = integ((i(vqp) - i(vqn))/2)", "let vod = v(y1p) - v(y1n)",
-             "let vg = v(a) - v(b)"]
+    stop = boundaries[-1] + EDGE_STEP
+    lines = [f"tran 5n {stop:.9g} 0 {EDGE_STEP:.3g}", "let iq = (i(vqp) - i(vqn))/2", "let q = integ(iq)",
+             "let vod = v(y1p) - v(y1n)", "let vg = v(a) - v(b)"]
     for index, when in enumerate(boundaries):
-        lines += [f"meas tran q{index} find q at={when:.9g}", f"meas tran vod{index} find vod at={when:.9g}",
-                  f'echo "vod_{index} = $&vod{index}"']
-    # window charges as differences in ngspice, because echo keeps six digits
+        lines += [f"meas tran vod{index} find vod at={when:.9g}", f'echo "vod_{index} = $&vod{index}"']
+
+    # Window charges from q less its value at the first boundary, because a
+    # measure keeps seven digits: of q itself that would be 0.01 fC.
+    lines += [f"meas tran q_first find q at={boundaries[0]:.9g}", "let q_window = q - q_first"]
+    for index, when in enumerate(boundaries):
+        lines.append(f"meas tran q{index} find q_window at={when:.9g}")
     lines += ["let window_a = q1 - q0", "let window_b = q2 - q1", "let window_difference = window_b - window_a",
               'echo "window_a = $&window_a"', 'echo "window_b = $&window_b"',
               'echo "window_difference = $&window_difference"']
+
     # A - B over each of the two clocks before the first window, a few mV once settled
     for index in (1, 2):
         start = boundaries[0] - index * PERIOD
@@ -658,8 +686,10 @@ def simulate_edge(corner, celsius, mu):
     lines += [f"wrdata edge_{celsius:g}_{mu:g}.dat vod vg q v(ph1) v(d)"]
     lines += [f"meas tran ph1_high max v(ph1) from={boundaries[0]:.9g} to={boundaries[-1]:.9g}",
               f"meas tran ph1_low min v(ph1) from={boundaries[0]:.9g} to={boundaries[-1]:.9g}",
-              'echo "ph1_high = $&ph1_high"', 'echo "ph1_low = $&ph1_low"']
+              f"meas tran ena_low min v(ena) from=0 to={stop:.9g}",
+              'echo "ph1_high = $&ph1_high"', 'echo "ph1_low = $&ph1_low"', 'echo "ena_low = $&ena_low"']
     values = {"header": header, "mu": mu, "tfirst": f"{first_edge:.9g}", "analyses": "\n".join(lines),
+              "quiet_stop": f"{EDGE_QUIET:.3g}", "quiet_step": f"{EDGE_QUIET_STEP:.3g}",
               "d_points": pwl_points(bits, corner["vdd"], first_edge),
               "db_points": pwl_points(bits, corner["vdd"], first_edge, invert=True)}
     text = run_deck(corner, "edge.sp", f"edge_{celsius:g}_{mu:g}", values)
@@ -680,6 +710,12 @@ def edge_charge(text, vdd, extra_pairs):
         raise ModelError(f"int1 had not settled before the first edge window: A - B averaged {settling} V")
     if printed_once(text, "ph1_high", 1)[0] < 0.9 * vdd or printed_once(text, "ph1_low", 1)[0] > 0.1 * vdd:
         raise ModelError("the choppers did not run in the edge bench")
+    if printed_once(text, "ena_quiet", 1)[0] < 0.9 * vdd:
+        raise ModelError("ENA was not high in the quiet start of the edge bench")
+    if abs(printed_once(text, "vg_quiet", 1)[0]) > SETTLED_VG:
+        raise ModelError("int1 did not hold its inputs together in the quiet start of the edge bench")
+    if printed_once(text, "ena_low", 1)[0] < 0.9 * vdd:
+        raise ModelError("clkgen's synchroniser did not hold ENA high through the edge bench")
     if max(abs(value) for value in outputs) > 0.8 * vdd:
         raise ModelError(f"int1's output left its range in the edge bench: {outputs}")
     if extra_pairs == 0:

@@ -107,6 +107,22 @@ def test_edge_patterns_have_equal_duty_and_more_pairs_second():
     assert blocks.pairs("10101010") == 4
 
 
+def test_edge_lead_in_keeps_the_duty_and_ends_on_the_last_bit():
+    for mu, (first, _) in blocks.EDGE_PATTERNS.items():
+        lead = blocks.EDGE_LEAD[mu]
+        assert lead.count("1") / len(lead) == pytest.approx(mu)
+        assert lead[-1] == first[-1]
+    bits, windows = blocks.edge_bits(0.5)
+    assert "".join(str(bit) for bit in bits) == "10" + "1100" + "1010" + "1"
+    assert windows == (2, 6, 10)
+
+
+def test_edge_lead_in_of_another_duty_fails(monkeypatch):
+    monkeypatch.setitem(blocks.EDGE_LEAD, 0.25, "1100")
+    with pytest.raises(ModelError, match="lead-in"):
+        blocks.edge_bits(0.25)
+
+
 def test_edge_pwl_puts_each_d_edge_after_its_clock():
     bits = [1, 1, 0, 1]
     points = [float(word) for word in blocks.pwl_points(bits, 1.8, 1e-6).split()]
@@ -121,6 +137,30 @@ def test_edge_pwl_puts_each_d_edge_after_its_clock():
 def test_edge_run_without_choppers_fails():
     text = (CASES / "blocks_edge_log.txt").read_text().replace("ph1_low = 0.0", "ph1_low = 1.8")
     with pytest.raises(ModelError, match="choppers"):
+        blocks.edge_charge(text, 1.8, 1)
+
+
+def test_edge_quiet_start_without_ena_fails():
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("ena_quiet = 1.8", "ena_quiet = 0.02")
+    with pytest.raises(ModelError, match="ENA was not high in the quiet start"):
+        blocks.edge_charge(text, 1.8, 1)
+
+
+def test_edge_quiet_start_with_the_inputs_apart_fails():
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("vg_quiet = 2.1e-05", "vg_quiet = -0.36")
+    with pytest.raises(ModelError, match="inputs together"):
+        blocks.edge_charge(text, 1.8, 1)
+
+
+def test_edge_run_whose_ena_fell_fails():
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("ena_low = 1.79", "ena_low = 0.4")
+    with pytest.raises(ModelError, match="synchroniser"):
+        blocks.edge_charge(text, 1.8, 1)
+
+
+def test_edge_log_without_its_enable_figures_fails():
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("ena_low = 1.79\n", "")
+    with pytest.raises(ModelError, match="ena_low"):
         blocks.edge_charge(text, 1.8, 1)
 
 
@@ -308,3 +348,44 @@ def test_edge_run_that_had_not_settled_fails():
     text = (CASES / "blocks_edge_log.txt").read_text().replace("vg_before = -0.00181", "vg_before = -0.0791")
     with pytest.raises(ModelError, match="settled"):
         blocks.edge_charge(text, 1.8, 1)
+
+
+# running ngspice
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "plain.sp").write_text("plain deck\n$analyses\n.end\n")
+    monkeypatch.setattr(blocks, "DECKS", decks)
+    (tmp_path / "run" / "blocks").mkdir(parents=True)
+    return {"folder": tmp_path / "run", "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "userinit": ""}
+
+
+def test_deck_run_returns_the_log_and_prints_its_cpu_time(tmp_path, monkeypatch, capsys):
+    print("running a stand-in ngspice that spends CPU time")
+    corner = fake_ngspice(tmp_path, monkeypatch, 'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; echo "gain_db = 80"\n')
+    text = blocks.run_deck(corner, "plain.sp", "plain", {"analyses": "op"})
+    assert blocks.printed_once(text, "gain_db", 1) == [80.0]
+    assert "op" in (corner["folder"] / "blocks" / "plain.sp").read_text()
+    line = capsys.readouterr().out.strip().splitlines()[-1]
+    seconds = float(line.split(",")[1].split()[0])
+    assert line.startswith("blocks: plain done in") and 0.01 < seconds < 30
+
+
+def test_deck_run_that_exits_with_an_error_fails(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, 'echo "half a log"\nexit 1\n')
+    with pytest.raises(ModelError, match="exited with 1"):
+        blocks.run_deck(corner, "plain.sp", "plain", {"analyses": "op"})
+
+
+def test_deck_run_past_its_time_limit_fails(tmp_path, monkeypatch):
+    corner = fake_ngspice(tmp_path, monkeypatch, "sleep 5\n")
+    monkeypatch.setattr(blocks, "NGSPICE_MINUTES", 0.01)
+    with pytest.raises(ModelError, match="ran past"):
+        blocks.run_deck(corner, "plain.sp", "plain", {"analyses": "op"})

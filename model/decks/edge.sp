@@ -13,7 +13,7 @@ SORBIT int1 charge error of the DAC edges
 vsupply vdd 0 {vdd}
 
 * CLK with 2 ns edges behind 1 kohm, enabled from the start
-vclock clock_source 0 pulse(0 {vdd} $tfirst 2n 2n {tclock/2 - 2n} {tclock})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 2n 2n {tclock/2 - 2n} {tclock})
 rclock clock_source clk 1k
 venable enable_source 0 {vdd}
 renable enable_source en 1k
@@ -30,8 +30,8 @@ cwire_iref2 iref2 0 10f
 xmp0 iref2 iref2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
 
 * D and DB from the comparator's output buffers, about 20 ns after CLK rises
-vd d_source 0 pwl($d_points)
-vdb db_source 0 pwl($db_points)
+vd d_source 0 pwl($d_points) td={d_delay}
+vdb db_source 0 pwl($db_points) td={d_delay}
 rd d_source d_in 1k
 rdb db_source db_in 1k
 xdrive_d d_in 0 0 vdd vdd d sky130_fd_sc_hd__buf_4
@@ -59,14 +59,53 @@ cwire_y1n y1n 0 20f
 cclkc clkc 0 15f
 cclkr clkr 0 5f
 
-* The integrator has no DC path: start it at mid supply.
-.ic v(y1p)={vdd/2} v(y1n)={vdd/2}
+* Start settled. A quiet run with CLK held low, D held and int1's output
+* difference fed back at DC lets the bias and int1 settle in few time steps,
+* and its last int1 nodes start the measurement with both lifted. The
+* feedback is differential only, because resistors beside C1 also tied the
+* common modes. clkgen's synchroniser and its PH2 clock gate start set in
+* both runs, so PH2 is on while CLK is low.
+.param clock_delay=1 d_delay=1 gstart=30u
+.param va={vdd/2} vb={vdd/2} ocm={vdd/2} x1={vdd - 0.6} x2={vdd - 0.6} y1=0.5 y2=0.5
+gstart_a 0 a y1n y1p {gstart/2}
+gstart_b 0 b y1p y1n {gstart/2}
+.ic v(xclkgen.xsync1.a_1108_47#)={vdd} v(xclkgen.xsync2.a_1108_47#)={vdd} v(xclkgen.xgate2.a_642_307#)={vdd}
+.ic v(a)={va} v(b)={vb} v(y1p)={ocm} v(y1n)={ocm}
+.ic v(xcore.x1)={x1} v(xcore.x2)={x2} v(xcore.y1)={y1} v(xcore.y2)={y2}
 
-.option reltol=3e-4 chgtol=1e-15
+.option reltol=3e-4 chgtol=1e-14
 .control
 set num_threads=1
 set noaskquit
-save v(a) v(b) v(y1p) v(y1n) v(ph1) v(ph2) v(d) vqn#branch vqp#branch
+
+* quiet start
+save v(a) v(b) v(y1p) v(y1n) v(ena) v(xcore.x1) v(xcore.x2) v(xcore.y1) v(xcore.y2)
+tran 10n $quiet_stop 0 $quiet_step
+let last = length(v(a)) - 1
+let ena_quiet = v(ena)[last]
+let vg_quiet = v(a)[last] - v(b)[last]
+echo "ena_quiet = $$&ena_quiet"
+echo "vg_quiet = $$&vg_quiet"
+let start = (v(a)[last] + v(b)[last])/2
+alterparam va = $$&start
+alterparam vb = $$&start
+let start = (v(y1p)[last] + v(y1n)[last])/2
+alterparam ocm = $$&start
+let start = v(xcore.x1)[last]
+alterparam x1 = $$&start
+let start = v(xcore.x2)[last]
+alterparam x2 = $$&start
+let start = v(xcore.y1)[last]
+alterparam y1 = $$&start
+let start = v(xcore.y2)[last]
+alterparam y2 = $$&start
+alterparam gstart = 0
+alterparam clock_delay = $tfirst
+alterparam d_delay = 0
+destroy all
+reset
+
+save v(a) v(b) v(y1p) v(y1n) v(ph1) v(ph2) v(d) v(ena) vqn#branch vqp#branch
 
 $analyses
 .endc
