@@ -12,4 +12,10 @@ In a `.control` loop that runs several `.noise` analyses, `setplot noise1` alway
 
 At slow_cold and -40 C the held-chopper gain read 65.6 dB, against 85.8 dB once fixed. Where the transient leaves its operating point, the output current swings through zero for a few steps, and the measure took that crossing at the start of the ramp. Every measure and every curve point now starts after the first 1 % of the ramp. A span for the ramp taken from an operating point at 50 uV was also too wide there, because the current is strongly nonlinear near zero, and left 18 points within 16 uA. The span now comes from a coarse ramp.
 
-The edge bench starts with the outputs at mid supply and both chopper phases off until clkgen's enable synchroniser lets them run. With six clocks before the first window, int1 at slow_cold was still slewing back at -40 and 27 C, A - B averaged up to 120 mV a clock, and the edge charge read up to 1.35 pC against a few fC at tt. The first window now starts after twelve clocks, and the run fails if A - B averaged over either of the two clocks before it exceeds 5 mV.
+The edge bench started with the outputs at mid supply and both chopper phases off until clkgen's enable synchroniser let them run. With six clocks before the first window, int1 at slow_cold was still slewing back at -40 and 27 C, A - B averaged up to 120 mV a clock, and the edge charge read up to 1.35 pC against a few fC at tt. Twelve clocks passed the 5 mV test on A - B but were still not settled at slow_cold and -40 C, where the charge at mu = 0.5 read -1.91 fC against -0.85 fC after 24 and 36 clocks. The bench now starts from a quiet run (model_blocks_decks.md).
+
+Three ways of starting the edge bench settled failed on false states of int1. An operating point with int1's inputs and outputs held at mid supply left its class-AB nodes near 1.5 V, and the released outputs fell to ground for 2 us. An operating point with ENA forced high and 10 kohm beside each C1 put both outputs at ground at slow_cold and -40 C, and so did a differential feedback in place of the resistors. In both, clkgen's PH2 clock gate latch had come up clear while CLK was low, so every chopper switch was open, the fault already met at the start of the offset bench (int1_offset_bench_start.md). The quiet run sets that latch with an initial condition. Its differential feedback of 100 uS oscillated at slow_cold and -40 C, with A - B swinging by 140 mV, and 30 uS settles within 10 us.
+
+A `meas tran ... integ` over a window does not interpolate at its limits, and two window charges read 17 fC apart where the window difference is well below 1 fC. A `meas` result keeps seven digits, so the window charges are taken from the integrated current less its value at the first window.
+
+Started enabled, the chopped-gain bench failed its transient operating point at slow_cold and -40 C and the output railed, and the offset bench found an operating point with both outputs near ground at fast_hot and 27 C, and with nodesets on the virtual grounds and the outputs at slow_cold and 85 C. Both still start with EN low.

@@ -12,7 +12,15 @@ The first edge deck started its D patterns 6 clocks after enable, before int1 ha
 | slow_cold | -1.88 fC (-40 C) | 8.61 / 1.74 | 6.9 / 2.1 |
 | fast_hot | 3.62 fC (85 C) | 1.60 / 0.89 | 54.5 / 18.7 |
 
-The resolution row fails at slow_cold under the simulated reading only, at the balance temperature, where the cold edge charge of about 2 fC a pair sets the spread. With the first edge deck the tt run read 9.45 and 2.47 mK, and its dict with the edge charge set to 0 read 0.72 and 0.25 mK.
+The edge deck now starts from a quiet run and holds its windows near zero output difference (model_blocks_decks.md). At slow_cold and -40 C the twelve start-up clocks above had not settled, and the same model bench then reads (`signoff sim signoff/sorbit.toml model --corner C -j 1 --out /work/runs/model/C_final`, extracted int1 core):
+
+| Corner | Largest edge charge a pair near mu = 0.5 | resolution_mk simulated / card | readout_error_mk simulated / card |
+|---|---|---|---|
+| tt | -0.63 fC (-40 C) | 1.51 / 0.39 | 10.8 / 4.9 |
+| slow_cold | -0.91 fC (-40 C) | 3.15 / 0.68 | 3.8 / 2.4 |
+| fast_hot | 2.94 fC (85 C) | 1.13 / 0.52 | 40.5 / 10.5 |
+
+With the first table's runs, the resolution row failed at slow_cold under the simulated reading only, at the balance temperature, where the cold edge charge of about 2 fC a pair sets the spread. With the first edge deck the tt run read 9.45 and 2.47 mK, and its dict with the edge charge set to 0 read 0.72 and 0.25 mK.
 
 With the bridge at tt and every int1 figure of the hand-written case, the edge charge alone set the resolution at the balance temperature as follows (build/loop/hybrid_tt.json with the charge replaced):
 
