@@ -41,13 +41,15 @@ def simulation_seconds(log):
 
 
 def simulations(folder):
-    """Every run of a sign-off folder with the CPU seconds that its log reports."""
+    """Every run of a sign-off folder (a deck's run.log, a command bench's
+    command.log) with the CPU seconds that its log reports."""
     if not os.path.isdir(folder):
         raise RecordError(f"{folder}: no sign-off run folder")
     runs = []
-    for log in sorted(glob.glob(os.path.join(folder, "**", "run.log"), recursive=True)):
-        runs.append((os.path.relpath(os.path.dirname(log), folder), simulation_seconds(log)))
-    return runs
+    for name in ("run.log", "command.log"):
+        for log in glob.glob(os.path.join(folder, "**", name), recursive=True):
+            runs.append((os.path.relpath(os.path.dirname(log), folder), simulation_seconds(log)))
+    return sorted(runs)
 
 
 def summary(records, count=5):

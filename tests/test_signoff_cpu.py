@@ -21,10 +21,10 @@ def record(folder, name, cpu, wall):
     return str(path)
 
 
-def run_log(folder, name, run, text):
+def run_log(folder, name, run, text, log="run.log"):
     path = folder / "signoff" / name / run
     path.mkdir(parents=True)
-    (path / "run.log").write_text(text)
+    (path / log).write_text(text)
 
 
 def analysis(seconds):
@@ -44,7 +44,8 @@ def test_longest_simulations_in_either_order(tmp_path):
     top = record(tmp_path, "top", 900.0, 300.0)
     run_log(tmp_path, "top", "spec/modulator/tt", analysis("1.2E+03"))
     run_log(tmp_path, "top", "spec/ends/tt_mu_0.15", analysis(60))
-    run_log(tmp_path, "top", "spec/model/tt", "model: 240.0 CPU seconds in all, its simulations included\n")
+    run_log(tmp_path, "top", "spec/model/tt", "model: 240.0 CPU seconds in all, its simulations included\n",
+            log="command.log")
     core = record(tmp_path, "core", 10.0, 10.0)
     run_log(tmp_path, "core", "spec/int1_loop/tt", analysis(3))
     for order in ([top, core], [core, top]):
