@@ -31,52 +31,6 @@ The converter is the bridge and the readout. Every analog block is a transistor-
 
 ![int1 core layout](doc/int1_core_layout.png)
 
-## Results
-
-The transistor and flow figures in this section come from one run of `.ci/run` on a fresh clone of commit a3aaee3 (`signoff run` on signoff/sorbit.toml and signoff/int1_core.toml, read from their run folders), whose circuits and bench decks are unchanged since. The model rows come from the model bench at each corner on commit 9a6115b (`signoff sim signoff/sorbit.toml model --corner CORNER`), which simulates int1's chopped gain at every temperature. Transistor figures are ngspice runs with the int1 core extracted from its layout and every other block from its schematic. Model figures come from the Python model (model/), which simulates its blocks at the same corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The converter runs use the options of benches/converter_options.inc, which `make convergence` proved at tt, -40 C and at fast_hot (doc/convergence.md). Every converter run had zero retiming misses and zero D glitches.
-
-| Row | Source | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| resolution: rms of 10 ms conversions, simulated / card | model | at most 5 mK | 1.67 / 0.43 | 8.62 / 1.66 | 1.75 / 0.68 | open (tool:, card stands in) |
-| readout_error: after a first-order fit, simulated / card | model | at most 20 mK | 14.6 / 6.1 | 7.8 / 1.9 | 55.1 / 18.8 | open (tool:, card stands in) |
-| range_low, range_high: bitstream average on the card | model | 0.15 to 0.85 | 0.338 to 0.633 | 0.354 to 0.654 | 0.349 to 0.629 | met |
-| resolution_stretch (stretch) | model | at most 1 mK | 1.67 | 8.62 | 1.75 | missed |
-| supply_sensitivity (stretch), simulated / card | model | at most 50 mK/V | 474 / 126 | 482 / 123 | 479 / 133 | missed |
-| agreement: transistor sinc2 average against the model's | transistors, model | at most 0.01 | 7.5e-05 | 2.5e-05 | 2.5e-05 | met |
-| function_typical: sinc2 average against the ideal, whole converter | transistors | at most 0.01 | 1.50e-05 (-40 C), 2.86e-05 (27 C), 8.15e-06 (85 C) |  |  | met |
-| function_corners: readout at mu = 0.15 and 0.85, card currents | transistors | at most 0.01 | 1.91e-05, 1.12e-05 | 4.67e-05, 3.74e-05 | 7.35e-05, 3.93e-05 | met |
-| retiming, retiming_temperatures, retiming_ends (project rows) | transistors | 0 of 400 | 0 | 0 | 0 | met |
-| offset: residual offset of int1 from the bridge impedance, 30 mismatch samples | schematic, extracted core | at most 50 uV | 20.9 uV |  |  | met |
-| offset_duty: the same at 49.7 and 50.3 % CLK duty (project row) | schematic, extracted core | at most 50 uV | 49.1, 24.0 uV |  |  | met |
-| phase_margin_dm: int1 differential loop | extracted | at least 55 deg | 81.2 | 70.5 | 78.1 | met |
-| phase_margin_cm: int1 common-mode loop | extracted | at least 55 deg | 64.6 | 69.3 | 58.3 | met |
-| int2_phase_margin_cm: int2 common-mode loop | schematic | at least 45 deg | 81.9 | 83.7 | 79.8 | met |
-| startup: EN rising to every bias current within 1 % | transistors | at most 50 us | 4.43 | 8.15 | 4.32 | met |
-| power: supply power at 1.8 V and 27 C | transistors | at most 250 uW | 122.9 | 106.5 | 145.9 | met |
-| enable_off_current: supply current with EN low (project row) | transistors | at most 1 uA | 0.204 | 0.112 | 0.474 | met |
-| comparator_timing: spread of the D crossing over 1 to 300 mV (project row) | schematic | at most 25 ps |  | 1.06 |  | met |
-| int1_chopped_gain: int1 gain with its choppers running (project row) | extracted | at least 70 dB | 82.0 | 86.7 | 70.1 | met |
-| decimator_bench, decimator_reset: failures and unknown outputs | RTL, Icarus | 0 | 0, 0 |  |  | met |
-| decimator_violations, setup and hold slack: routed on sky130hd, slow and fast corners, 5 % derate | OpenROAD | 0, at least 0 ns | 0, 896.4 ns, 0.094 ns |  |  | met |
-
-ngspice drops the temperature coefficient of the xhigh_po body, so the model gives every temperature figure twice: as simulated, and with the card's coefficient restored. The simulated reading has a quarter of the card's sensitivity, so the same error in mu reads four times larger in mK. The row takes the worse reading. The two rows that fail only as simulated stand in `signoff/pending` with reasons that start with 'tool:', and the card figures stand in. The resolution at slow_cold is set by the DAC edge charge near mu = 1/2 (doc/notes/model_edge_charge_tones.md), and the readout error at fast_hot by int1's gain, offset and edge charge at 85 C. The supply sensitivity comes from the voltage coefficient of the xhigh_po bodies (doc/notes/model_supply_sensitivity.md). The resolution is an estimate from `.noise` runs with the chopper held, because ngspice has no periodic noise analysis.
-
-The ends bench scales every xhigh_po length of its bridge by the card's temperature factor at the run temperature, so the readout there carries the card's DAC and bridge currents. The modulator bench reads the converter's own bridge as ngspice simulates it, which keeps mu between 0.46 and 0.54. Its post script also runs the loop model for the same 400 clocks from the replica currents of its deck and prints model_average and agreement, and it prints the earliest and latest BS edge after CLK rises (17.4 ns at fast_hot to 29.9 ns at slow_cold), which the decimator's timing constraints hold.
-
-The modulator and ends benches also print the virtual-ground swing: vg_settled_mv is the largest A - B a quarter period after CLK falls, and vg_peak_mv includes the transient after each DAC edge.
-
-| Run | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| modulator, mu near 0.5 | 1.9 mV (121 mV peak) at -40 C, 1.7 mV (121 mV peak) at 27 C, 1.9 mV (123 mV peak) at 85 C | 1.8 mV (124 mV peak) | 2.5 mV (135 mV peak) |
-| ends, mu = 0.15 | 2.8 mV (111 mV peak) | 2.4 mV (98 mV peak) | 4.0 mV (142 mV peak) |
-| ends, mu = 0.85 | 2.9 mV (110 mV peak) | 2.4 mV (97 mV peak) | 4.0 mV (143 mV peak) |
-
-int1 was designed to hold the settled virtual grounds within 2 mV. It does near mu = 0.5 at tt and slow_cold, but not at fast_hot or at the ends of the range with the card's currents, which stands in `signoff/pending` as int1_virtual_ground_ends.
-
-The drawn core (signoff/int1_core.toml) ended SIGNOFF PASS: DRC is clean in KLayout and Magic, LVS matches the schematic, phase_margin_dm on its extracted netlist reads 81.2, 70.5 and 78.1 degrees, and the cell is 342.7 by 102.7 um (35,248 um2). `signoff run signoff/sorbit.toml` ended SIGNOFF OPEN with 23 of its 25 rows met and the two model rows above open. All four planted faults were caught: an output chopper gate on the wrong phase (LVS of the core), D driven from the latch (comparator_timing), both Rn drawn 1 um wide (range_low, model) and a decimation window one clock short (decimator_bench).
-
-The datasheet is doc/datasheet.md.
-
 ## Ports
 
 | Port | Direction | Description |
@@ -124,7 +78,55 @@ A row is a line of the specification's limits, judged by `signoff` from a bench'
 
 ngspice drops the temperature coefficient of the res_xhigh_po body, so the simulated Rn and Rdac do not move with temperature. The model therefore gives every temperature figure twice: as simulated, and on the card, which means with the kit model card's coefficient (-2.47e-3/K at 2 kohm/sq) restored. A die follows the card reading.
 
-These recorded runs stay outside CI:
+## Results
+
+The transistor and flow figures in this section come from one run of `.ci/run` on a fresh clone of commit a3aaee3 (`signoff run` on signoff/sorbit.toml and signoff/int1_core.toml, read from their run folders), whose circuits and bench decks are unchanged since. The model rows come from the model bench at each corner on commit 9a6115b (`signoff sim signoff/sorbit.toml model --corner CORNER`), which simulates int1's chopped gain at every temperature. Transistor figures are ngspice runs with the int1 core extracted from its layout and every other block from its schematic. Model figures come from the Python model (model/), which simulates its blocks at the same corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The converter runs use the options of benches/converter_options.inc, which `make convergence` proved at tt, -40 C and at fast_hot (doc/convergence.md). Every converter run had zero retiming misses and zero D glitches.
+
+| Row | Source | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| resolution: rms of 10 ms conversions, simulated / card | model | at most 5 mK | 1.67 / 0.43 | 8.62 / 1.66 | 1.75 / 0.68 | open (tool:, card stands in) |
+| readout_error: after a first-order fit, simulated / card | model | at most 20 mK | 14.6 / 6.1 | 7.8 / 1.9 | 55.1 / 18.8 | open (tool:, card stands in) |
+| range_low, range_high: bitstream average on the card | model | 0.15 to 0.85 | 0.338 to 0.633 | 0.354 to 0.654 | 0.349 to 0.629 | met |
+| resolution_stretch (stretch) | model | at most 1 mK | 1.67 | 8.62 | 1.75 | missed |
+| supply_sensitivity (stretch), simulated / card | model | at most 50 mK/V | 474 / 126 | 482 / 123 | 479 / 133 | missed |
+| agreement: transistor sinc2 average against the model's | transistors, model | at most 0.01 | 7.5e-05 | 2.5e-05 | 2.5e-05 | met |
+| function_typical: sinc2 average against the ideal, whole converter | transistors | at most 0.01 | 1.50e-05 (-40 C), 2.86e-05 (27 C), 8.15e-06 (85 C) |  |  | met |
+| function_corners: readout at mu = 0.15 and 0.85, card currents | transistors | at most 0.01 | 1.91e-05, 1.12e-05 | 4.67e-05, 3.74e-05 | 7.35e-05, 3.93e-05 | met |
+| retiming, retiming_temperatures, retiming_ends (project rows) | transistors | 0 of 400 | 0 | 0 | 0 | met |
+| offset: residual offset of int1 from the bridge impedance, 30 mismatch samples | schematic, extracted core | at most 50 uV | 20.9 uV |  |  | met |
+| offset_duty: the same at 49.7 and 50.3 % CLK duty (project row) | schematic, extracted core | at most 50 uV | 49.1, 24.0 uV |  |  | met |
+| phase_margin_dm: int1 differential loop | extracted | at least 55 deg | 81.2 | 70.5 | 78.1 | met |
+| phase_margin_cm: int1 common-mode loop | extracted | at least 55 deg | 64.6 | 69.3 | 58.3 | met |
+| int2_phase_margin_cm: int2 common-mode loop | schematic | at least 45 deg | 81.9 | 83.7 | 79.8 | met |
+| startup: EN rising to every bias current within 1 % | transistors | at most 50 us | 4.43 | 8.15 | 4.32 | met |
+| power: supply power at 1.8 V and 27 C | transistors | at most 250 uW | 122.9 | 106.5 | 145.9 | met |
+| enable_off_current: supply current with EN low (project row) | transistors | at most 1 uA | 0.204 | 0.112 | 0.474 | met |
+| comparator_timing: spread of the D crossing over 1 to 300 mV (project row) | schematic | at most 25 ps |  | 1.06 |  | met |
+| int1_chopped_gain: int1 gain with its choppers running (project row) | extracted | at least 70 dB | 82.0 | 86.7 | 70.1 | met |
+| decimator_bench, decimator_reset: failures and unknown outputs | RTL, Icarus | 0 | 0, 0 |  |  | met |
+| decimator_violations, setup and hold slack: routed on sky130hd, slow and fast corners, 5 % derate | OpenROAD | 0, at least 0 ns | 0, 896.4 ns, 0.094 ns |  |  | met |
+
+ngspice drops the temperature coefficient of the xhigh_po body, so the model gives every temperature figure twice: as simulated, and with the card's coefficient restored. The simulated reading has a quarter of the card's sensitivity, so the same error in mu reads four times larger in mK. The row takes the worse reading. The two rows that fail only as simulated stand in `signoff/pending` with reasons that start with 'tool:', and the card figures stand in. The resolution at slow_cold is set by the DAC edge charge near mu = 1/2 (doc/notes/model_edge_charge_tones.md), and the readout error at fast_hot by int1's gain, offset and edge charge at 85 C. The supply sensitivity comes from the voltage coefficient of the xhigh_po bodies (doc/notes/model_supply_sensitivity.md). The resolution is an estimate from `.noise` runs with the chopper held, because ngspice has no periodic noise analysis.
+
+The ends bench scales every xhigh_po length of its bridge by the card's temperature factor at the run temperature, so the readout there carries the card's DAC and bridge currents. The modulator bench reads the converter's own bridge as ngspice simulates it, which keeps mu between 0.46 and 0.54. Its post script also runs the loop model for the same 400 clocks from the replica currents of its deck and prints model_average and agreement, and it prints the earliest and latest BS edge after CLK rises (17.4 ns at fast_hot to 29.9 ns at slow_cold), which the decimator's timing constraints hold.
+
+The modulator and ends benches also print the virtual-ground swing: vg_settled_mv is the largest A - B a quarter period after CLK falls, and vg_peak_mv includes the transient after each DAC edge.
+
+| Run | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| modulator, mu near 0.5 | 1.9 mV (121 mV peak) at -40 C, 1.7 mV (121 mV peak) at 27 C, 1.9 mV (123 mV peak) at 85 C | 1.8 mV (124 mV peak) | 2.5 mV (135 mV peak) |
+| ends, mu = 0.15 | 2.8 mV (111 mV peak) | 2.4 mV (98 mV peak) | 4.0 mV (142 mV peak) |
+| ends, mu = 0.85 | 2.9 mV (110 mV peak) | 2.4 mV (97 mV peak) | 4.0 mV (143 mV peak) |
+
+int1 was designed to hold the settled virtual grounds within 2 mV. It does near mu = 0.5 at tt and slow_cold, but not at fast_hot or at the ends of the range with the card's currents, which stands in `signoff/pending` as int1_virtual_ground_ends.
+
+The drawn core (signoff/int1_core.toml) ended SIGNOFF PASS: DRC is clean in KLayout and Magic, LVS matches the schematic, phase_margin_dm on its extracted netlist reads 81.2, 70.5 and 78.1 degrees, and the cell is 342.7 by 102.7 um (35,248 um2). `signoff run signoff/sorbit.toml` ended SIGNOFF OPEN with 23 of its 25 rows met and the two model rows above open. All four planted faults were caught: an output chopper gate on the wrong phase (LVS of the core), D driven from the latch (comparator_timing), both Rn drawn 1 um wide (range_low, model) and a decimation window one clock short (decimator_bench).
+
+The datasheet is doc/datasheet.md.
+
+## Recorded runs outside CI
+
+These runs are make targets whose records are committed:
 
 | Target | What it runs | Record |
 |---|---|---|
@@ -136,7 +138,7 @@ These recorded runs stay outside CI:
 
 The CPU table of a converter run (by event and by block) is in doc/notes/converter_cpu_time.md, and the choice of the converter options in doc/notes/converter_options.md.
 
-### CPU time
+## CPU time
 
 One converter run of 425 clocks took 26 to 34 CPU minutes in the CI run above (1,576 to 2,008 s by ngspice's own count) with the options of benches/converter_options.inc, against the 10 of the plan, and `signoff run signoff/sorbit.toml` simulates the converter twelve times. Two of them, the modulator at tt and at tt with temp = 27, are the same simulation, because signoff keeps a row with a temperature apart from one without. The model bench took 11.3 to 11.9 CPU minutes a corner in that run, against about 5, most of it in its DAC edge transients, and 13.4 to 14.1 in the runs of commit 9a6115b on a busier machine, which simulate the chopped gain at three temperatures. The planted Rn fault runs it again at every corner. The CI run above spent 478.5 CPU minutes in its sign-off runs (printed at the end of `.ci/run`) and 94 minutes on 8 cores, over the 180 CPU minutes of the plan, so a machine with 2 cores would not finish it within two hours. The CI run of commit 2340d23 spent 679.3 CPU minutes and 119 minutes, with the same Newton iteration counts in every converter run and the same figures, on a slower machine. All three stand in `signoff/pending`, and doc/notes/converter_cpu_time.md says where the converter's time goes.
 
