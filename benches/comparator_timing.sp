@@ -199,6 +199,6 @@ end
 echo "d_spread_ps = $&d_spread_ps"
 
 * CPU time of the run, for the sign-off's list of long simulations
-rusage time
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 .endc
 .end

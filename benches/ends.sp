@@ -24,10 +24,12 @@ cwire_b b 0 30f
 cwire_d d 0 15f
 cwire_db db 0 15f
 
-* The symmetric SR latch of the comparator has a metastable operating point,
-* where it stays until the loop's first decisions: give it a state, as a die's
-* mismatch does.
-.nodeset v(xreadout.xcomparator.q)={vdd} v(xreadout.xcomparator.qb)=0
+* The comparator's symmetric SR latch and its flip-flop's output latch have
+* metastable operating points, where they stay until a CLK edge before EN
+* kicks them: give them a state, as a die's mismatch does. ngspice drops a
+* nodeset once gmin stepping starts, so the transient's operating point holds
+* these as initial conditions.
+.ic v(xreadout.xcomparator.q)={vdd} v(xreadout.xcomparator.qb)=0 v(xreadout.xcomparator.dq)={vdd} v(xreadout.xcomparator.dqb)=0
 
 .control
 set num_threads=1
@@ -52,6 +54,7 @@ end
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
 rusage all
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 wrdata bitstream.dat v(clk) v(bs) v(a) v(b) v(d) v(db) v(xreadout.xcomparator.q)
 .endc
 .end

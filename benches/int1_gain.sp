@@ -164,6 +164,6 @@ echo "gain_sign = $&gain_sign"
 echo "gain_db = $&gain_db"
 
 * CPU time of the run, for the sign-off's list of long simulations
-rusage time
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 .endc
 .end

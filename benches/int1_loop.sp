@@ -130,6 +130,6 @@ else
 end
 
 * CPU time of the run, for the sign-off's list of long simulations
-rusage time
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 .endc
 .end

@@ -91,6 +91,6 @@ echo "pm_cm_deg = $&pm"
 echo "t_dc_db = $&t_dc_db"
 
 * CPU time of the run, for the sign-off's list of long simulations
-rusage time
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 .endc
 .end

@@ -18,10 +18,12 @@ SORBIT converter bitstream against its resistor ratio
 
 xdut vdd 0 clk en bs sorbit
 
-* The symmetric SR latch of the comparator has a metastable operating point,
-* where it stays until the loop's first decisions: give it a state, as a die's
-* mismatch does.
-.nodeset v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0
+* The comparator's symmetric SR latch and its flip-flop's output latch have
+* metastable operating points, where they stay until a CLK edge before EN
+* kicks them: give them a state, as a die's mismatch does. ngspice drops a
+* nodeset once gmin stepping starts, so the transient's operating point holds
+* these as initial conditions.
+.ic v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0 v(xdut.xreadout.xcomparator.dq)={vdd} v(xdut.xreadout.xcomparator.dqb)=0
 
 .control
 set num_threads=1
@@ -46,6 +48,7 @@ end
 let tstop = tenable + clocks * tclock
 tran 10n $&tstop 0 50n
 rusage all
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 
 * supply power at the corner's own supply and temperature, after 25 warm-up clocks
 let energy = integ(-i(vsupply) * supply)

@@ -56,6 +56,6 @@ let power_uw = -1e6 * (energy_to - energy_from)/(tstop - tfrom)
 echo "power_uw = $&power_uw"
 
 * CPU time of the run, for the sign-off's list of long simulations
-rusage time
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 .endc
 .end

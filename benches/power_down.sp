@@ -128,6 +128,6 @@ echo "analog clocks off with EN low: PH1, PH2, CLKC and CLKR low, PH1B and PH2B 
 echo "off_current_ua = $&off_current_ua"
 
 * CPU time of the run, for the sign-off's list of long simulations
-rusage time
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 .endc
 .end

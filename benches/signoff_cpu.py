@@ -7,9 +7,9 @@ import sys
 
 RECORD = re.compile(r"^([0-9.]+) CPU seconds \([0-9.]+ CPU minutes\), ([0-9.]+) s of wall clock")
 
-# ngspice's rusage report, or a command bench's own count of itself and its simulators
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-COMMAND = re.compile(r"\b([0-9.]+) CPU seconds in all\b")
+# a deck's report of its ngspice process (benches/simulator_cpu.py), or a command
+# bench's own count of itself and its simulators
+CPU = re.compile(r"\b([0-9.]+) CPU seconds in all\b")
 
 
 class RecordError(Exception):
@@ -33,10 +33,9 @@ def simulation_seconds(log):
     seconds = None
     with open(log, errors="replace") as handle:
         for line in handle:
-            for pattern in (ANALYSIS, COMMAND):
-                match = pattern.search(line)
-                if match:
-                    seconds = float(match.group(1))
+            match = CPU.search(line)
+            if match:
+                seconds = float(match.group(1))
     return seconds
 
 
@@ -73,8 +72,7 @@ def summary(records, count=5):
     lines.append(f"every sign-off run together: {total_cpu / 60:.1f} CPU minutes, "
                  f"{total_wall / 60:.1f} minutes of wall clock")
     timed.sort(reverse=True)
-    lines.append(f"the {min(count, len(timed))} longest simulations, by ngspice's analysis time "
-                 "or a command bench's own count:")
+    lines.append(f"the {min(count, len(timed))} longest simulations by CPU time:")
     lines += [f"  {seconds / 60:6.1f} CPU minutes  {where}" for seconds, where in timed[:count]]
     if untimed:
         lines.append(f"  {len(untimed)} runs report no CPU time: {', '.join(untimed)}")

@@ -87,6 +87,6 @@ echo "iref1_ua = $&iref1_ua"
 echo "settle_us = $&settle_us"
 
 * CPU time of the run, for the sign-off's list of long simulations
-rusage time
+shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 .endc
 .end

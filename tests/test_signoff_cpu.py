@@ -28,7 +28,7 @@ def run_log(folder, name, run, text, log="run.log"):
 
 
 def analysis(seconds):
-    return f"Circuit: run\nTotal analysis time (seconds) = {seconds}\nNote: done\n"
+    return f"Circuit: run\nTotal analysis time (seconds) = 99999\nngspice: {seconds} CPU seconds in all\nNote: done\n"
 
 
 def test_totals_of_two_runs(tmp_path):
@@ -42,7 +42,7 @@ def test_totals_of_two_runs(tmp_path):
 
 def test_longest_simulations_in_either_order(tmp_path):
     top = record(tmp_path, "top", 900.0, 300.0)
-    run_log(tmp_path, "top", "spec/modulator/tt", analysis("1.2E+03"))
+    run_log(tmp_path, "top", "spec/modulator/tt", analysis("1200.0"))
     run_log(tmp_path, "top", "spec/ends/tt_mu_0.15", analysis(60))
     run_log(tmp_path, "top", "spec/model/tt", "model: 240.0 CPU seconds in all, its simulations included\n",
             log="command.log")
