@@ -28,11 +28,11 @@ clean:
 # exit status only says whether the run itself gave its figures.
 sim: netlist
 	@mkdir -p build/sim
-	@echo "modulator at tt, 27 C (about 40 CPU minutes)"
+	@echo "modulator at tt, 27 C (about 10 CPU minutes)"
 	@$(PYTHON) benches/cpu_time.py build/sim/modulator.cpu \
 	  signoff sim signoff/sorbit.toml modulator --corner tt --at temp=27 -j 1 --out build/sim/modulator \
 	  > build/sim/modulator.log 2>&1; \
-	  line=$$(grep -E '^modulator tt' build/sim/modulator.log | grep -oE '\b(average|ideal|error|retiming_misses)=[^,]+' | tr '\n' ' '); \
+	  line=$$(grep -E '^modulator tt' build/sim/modulator.log | grep -oE '\b(average|ideal|error|retiming_misses|supply_power_uw)=[^,]+' | tr '\n' ' '); \
 	  case "$$line" in *average=*ideal=*error=*) echo "$$line"; cat build/sim/modulator.cpu;; \
 	    *) cat build/sim/modulator.log; echo "the modulator run gave no figures"; exit 1;; esac
 
