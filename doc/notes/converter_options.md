@@ -26,7 +26,11 @@ Every run below is the modulator deck at tt and -40 C with the replica bridges t
 
 These 40-clock runs at tt and -40 C pointed to `chgtol=1e-15 trtol=1 xmu=0.45`. Whole runs then showed that it still steps over the flip-flop now and then. In the ends run at fast_hot and mu = 0.85 (425 clocks, extracted int1 core) D fell for 1.4 ns and came back in 4 clocks in which it should have stayed high, always 15.4 ns after CLK rose, as CLKR began to rise. Saving the flip-flop's nodes in an 89-clock run of the same deck showed the slave latch flipping within one 0.26 ns step while the flip-flop's internal clock had not moved, and the slave taking its right value back once CLKR switched it. The same 89 clocks with chgtol 5e-16 and trtol 0.5 gave no glitch and the same 89 bits. The sampling at CLK falling does not see such a glitch, so the bitstream post script counts clocks in which D crosses mid-supply more than once (dac_glitches) beside the retiming misses.
 
-The converter decks therefore use `chgtol=5e-16 trtol=0.5 xmu=0.45 klu` with a 50 ns maximum step (benches/converter_options.inc), about 1.4 times the time points of trtol 1.
+The converter decks therefore used `chgtol=5e-16 trtol=0.5 xmu=0.45 klu` with a 50 ns maximum step, about 1.4 times the time points of trtol 1.
+
+## trtol 1 with the comparator's own flip-flop
+
+The comparator now retimes in a six-NAND flip-flop of its own devices (comparator_retiming_flip_flop.md). With it, the ends run at fast_hot and mu = 0.85 at trtol 1 gave every bit of the run at trtol 0.5, and every D edge after the first within 3.4 ps of it. The modulator runs at tt, 27, -40 and 85 C at trtol 1 had no retiming miss and no D glitch. The decks therefore use `chgtol=5e-16 trtol=1 xmu=0.45 klu` (benches/converter_options.inc). The whole-run proof below was made at trtol 0.5.
 
 ## The whole-run proof
 
