@@ -229,7 +229,7 @@ C {lab_pin.sym} 3420 880 0 0 {name=l165 sig_type=std_logic lab=DQ}
 C {lab_pin.sym} 3380 850 0 0 {name=l166 sig_type=std_logic lab=DQB}
 C {lab_pin.sym} 3420 820 0 0 {name=l167 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 850 0 0 {name=l168 sig_type=std_logic lab=VDD}
-T {0.65/1: weak hold, see the note on the retiming flip-flop} 3440 840 0 0 0.2 0.2 {}
+T {0.65/1: weak hold, so that one long solver step cannot flip the latch} 3440 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 1200 0 0 {name=M31 L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 1170 0 0 {name=l169 sig_type=std_logic lab=DQ}
 C {lab_pin.sym} 3380 1200 0 0 {name=l170 sig_type=std_logic lab=SETB}
