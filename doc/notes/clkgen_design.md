@@ -114,17 +114,17 @@ The short benches that use clkgen were run on this design (/work/runs/clkgen/sho
 | offset (tt, 3 samples / 30 samples) | at most 50 uV | 11.8 / 20.9 | 4.6 / 15.8 |
 | offset_duty (tt, 3 samples / 30 samples) | at most 50 uV | 16.3 / 49.1 | 22.1 / 37.1 |
 
-The startup bench takes the settling time on the simulator's own time points, which lie up to 20 ns apart, so the 1.2 ns between the two designs is below its resolution. With CLK running and EN low the converter drew 0.158 uA against 0.172 uA before. The offset samples are not the same dies in the two designs. The mismatch draws follow the order of the devices in the netlist, and the offset bench places clkgen ahead of int1, so a change in clkgen's transistor count gives int1 other draws. One dummy transistor added to the kit-cell clkgen moved the three samples at 50 % duty from 8.0, -11.8 and -9.8 uV to -4.0, 4.9 and 5.5 uV (/work/runs/clkgen/offset_dummy). The 30-sample runs compare the two designs as the sign-off does.
+The startup bench takes the settling time on the simulator's own time points, which lie up to 20 ns apart, so the 1.2 ns between the two designs is below its resolution. With CLK running and EN low the converter drew 0.158 uA against 0.172 uA before. The offset samples are not the same dies in the two designs. The mismatch draws follow the order of the devices in the netlist, and the offset bench places clkgen ahead of int1, so a change in clkgen's transistor count gives int1 other draws. One dummy transistor added to the kit-cell clkgen moved the three samples at 50 % duty from 8.0, -11.8 and -9.8 uV to -4.0, 4.9 and 5.5 uV. The 30-sample runs compare the two designs as the sign-off does.
 
 ## In the converter
 
-The modulator bench at tt (`signoff sim signoff/sorbit.toml modulator --corner tt -j 1 --out /work/runs/clkgen/mod_tt_425`, 425 clocks, the int1 core extracted and every other block from its schematic) gave these figures. The kit-cell row is the tt run of the same command on commit 48956d0 (/work/runs/base_mod_tt), which shared the machine with more jobs, so its CPU time reads high against the others.
+The modulator bench at tt (`signoff sim signoff/sorbit.toml modulator --corner tt -j 1 `, 425 clocks, the int1 core extracted and every other block from its schematic) gave these figures, at trtol 0.5 with the kit's dfxbp_1 in the comparator. The kit-cell row is the tt run of the same command on commit 48956d0, which shared the machine with more jobs. ngspice's analysis time is elapsed time, not CPU time, so it reads high on a busy machine and compares only roughly.
 
-| Run | Average | Ideal | Error | Retiming misses | D glitches | ngspice CPU (s) | Time points | Newton iterations |
+| Run | Average | Ideal | Error | Retiming misses | D glitches | ngspice analysis time (s) | Time points | Newton iterations |
 |---|---|---|---|---|---|---|---|---|
 | 27 C | 0.505775 | 0.505771 | 3.6e-06 | 0 | 0 | 478 | 382,973 | 1,219,830 |
 | -40 C | 0.464675 | 0.464635 | 4.0e-05 | 0 | 0 | 509 | 399,943 | 1,286,161 |
 | 85 C | 0.541800 | 0.541742 | 5.8e-05 | 0 | 0 | 476 | 373,495 | 1,186,943 |
 | 27 C, kit cells | 0.505800 | 0.505771 | 2.9e-05 | 0 | 0 | 850 | 421,089 | 1,366,426 |
 
-The three runs took 1,471 CPU seconds together, as benches/cpu_time.py counts them. 100-clock runs of both designs started together took 24 to 25 % less CPU time and 9 to 11 % fewer time points with this design (doc/notes/converter_cpu_time.md). Those runs are too short for the bitstream post script, which needs 400 clocks, so their retiming misses and D glitches were counted over the last 90 clocks with the same functions of benches/bitstream.py. There were none in either design.
+The three runs took 1,471 CPU seconds together, as benches/cpu_time.py counts them. 100-clock runs of both designs started together took 24 to 25 % less analysis time and 9 to 11 % fewer time points with this design (doc/notes/converter_cpu_time.md). Those runs are too short for the bitstream post script, which needs 400 clocks, so their retiming misses and D glitches were counted over the last 90 clocks with the same functions of benches/bitstream.py. There were none in either design.

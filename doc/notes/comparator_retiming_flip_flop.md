@@ -52,20 +52,20 @@ With the planted fault tests/faults/circuit_d_from_latch.patch applied to a copy
 
 The ends run at fast_hot and mu = 0.85 (`signoff sim signoff/sorbit.toml ends --corner fast_hot --at mu=0.85 -j 1`, 425 clocks, int1 core extracted, every other block from its schematic) was run before and after at trtol 0.5, and after at trtol 1 with chgtol 5e-16, xmu 0.45 and KLU kept. The unchanged circuit was run at trtol 1 too.
 
-| Run | Circuit | trtol | Accepted points | Rejected points | Newton iterations | CPU (s) | Retiming misses | D glitches | Error |
+| Run | Circuit | trtol | Accepted points | Rejected points | Newton iterations | Analysis time (s) | Retiming misses | D glitches | Error |
 |---|---|---|---|---|---|---|---|---|---|
 | ends_fh_085_base_trtol05_b | before | 0.5 | 281,250 | 96,880 | 1,225,883 | 592 | 0 | 0 | 3.9e-5 |
 | ends_fh_085_trtol05 | now | 0.5 | 279,409 | 97,783 | 1,211,764 | 565 | 0 | 0 | 8.6e-5 |
 | ends_fh_085_trtol1 | now | 1 | 218,082 | 74,442 | 1,028,571 | 472 | 0 | 0 | 8.6e-5 |
 | ends_fh_085_base_trtol1 | before | 1 | 214,799 | 71,573 | 999,412 | 494 | 0 | 0 | 1.9e-4 |
 
-CPU is ngspice's total analysis time. The first two runs ran side by side, the others at other times, and other simulations shared the machine throughout, so the CPU times compare only roughly. The counts of points and iterations do not depend on the load.
+The analysis time is ngspice's own total, which is elapsed time, not CPU time. The first two runs ran side by side, the others at other times, and other simulations shared the machine throughout, so the times compare only roughly. The counts of points and iterations do not depend on the load.
 
 The unchanged circuit at trtol 1 had no glitch in this run, but 53 of its 62 falling D edges after clock 25 came 0.6 to 0.86 ns early, and its bits parted from those of trtol 0.5 at clock 78 (66 of 426 differ).
 
 The modulator bench at tt with trtol 1 (`signoff sim signoff/sorbit.toml modulator --corner tt -j 1`, run mod_tt_trtol1, 425 clocks, the bridge and every block but the extracted int1 core from their schematics) gave these figures. The unchanged circuit at trtol 0.5 is run base_mod_tt at 27 C.
 
-| Temperature | Circuit, trtol | Error | Retiming misses | D glitches | Accepted points | Rejected points | Newton iterations | CPU (s) |
+| Temperature | Circuit, trtol | Error | Retiming misses | D glitches | Accepted points | Rejected points | Newton iterations | Analysis time (s) |
 |---|---|---|---|---|---|---|---|---|
 | 27 C | before, 0.5 | 2.9e-5 | 0 | 0 | 308,849 | 112,240 | 1,366,426 | 850 |
 | 27 C | now, 1 | 2.1e-5 | 0 | 0 | 237,143 | 85,757 | 1,109,813 | 524 |
@@ -74,4 +74,4 @@ The modulator bench at tt with trtol 1 (`signoff sim signoff/sorbit.toml modulat
 
 In each of these runs, after clock 25, every rising D edge came within 7 ps of the median delay of the rising edges after CLK, and every falling edge within 7 ps of theirs.
 
-At trtol 1 the new circuit gave the same 426 bits as at trtol 0.5, and every D edge but the first moved by at most 3.4 ps. The first one (0.17 ns) is at the first CLK edge, before enable, where the output latch leaves the balance point at which the operating point leaves it. The operating point puts DQ and DQB at that point (0.70 V at fast_hot) when nothing else breaks the symmetry, so D and DB are both low until the first CLK edge, with EN low and the bridge's header off.
+At trtol 1 the new circuit gave the same 426 bits as at trtol 0.5, and every D edge but the first moved by at most 3.4 ps. The first one (0.17 ns) is at the first CLK edge, before enable, where the output latch leaves the balance point at which the operating point leaves it. The operating point puts DQ and DQB at that point (0.70 V at fast_hot) when nothing else breaks the symmetry, so D and DB are both low until the first CLK edge, with EN low and the bridge's header off. At tt and -40 C that first edge moved by 0.45 ns when the tolerances were halved, which failed the convergence comparison, so the modulator and ends decks now give the output latch a state by `.ic`, as they do the SR latch.

@@ -43,8 +43,8 @@ Replacing clkgen's three xhigh_po delay resistors by res_high_po changed the loa
 | The replica bridges, which give the ideal average, are solved at the operating point in a deck of their own after the run (benches/bitstream.py), not carried through the transient | 19 % of a run |
 | 25 warm-up clocks instead of 60: the bias settles within 8 us and the loop within about 10 clocks of ENA, and the sinc2 weights of the first bits of the 400-clock window are small | 8 % |
 | KLU | about 11 % |
-| The comparator's own six-NAND flip-flop and inverter drivers in place of dfxbp_1, buf_4 and buf_1 (85 device instances to 67), which lets the decks run at trtol 1 instead of 0.5 (comparator_retiming_flip_flop.md) | ends run at fast_hot and mu = 0.85: 16 % fewer Newton iterations (1,225,883 to 1,028,571) and 22 % fewer accepted points, 592 to 472 CPU s (runs ends_fh_085_base_trtol05_b and ends_fh_085_trtol1, schematic with the int1 core extracted) |
-| clkgen from the project's own transistors, 64 in place of 134 in kit cells (clkgen_design.md) | 100-clock modulator runs at tt and 27, -40 and 85 C, before and after started together (/work/runs/clkgen/mod_tt_base2 on commit 48956d0, /work/runs/clkgen/mod_tt): 146, 153 and 147 CPU seconds became 111, 116 and 110 (24 to 25 %), 97,473, 102,912 and 97,982 time points became 89,004, 92,351 and 87,364 (9 to 11 %), and Newton iterations fell by 10 to 12 % |
+| The comparator's own six-NAND flip-flop and inverter drivers in place of dfxbp_1, buf_4 and buf_1 (85 device instances to 67), which lets the decks run at trtol 1 instead of 0.5 (comparator_retiming_flip_flop.md) | ends run at fast_hot and mu = 0.85: 16 % fewer Newton iterations (1,225,883 to 1,028,571) and 22 % fewer accepted points, 592 to 472 s of ngspice analysis time (schematic with the int1 core extracted) |
+| clkgen from the project's own transistors, 64 in place of 134 in kit cells (clkgen_design.md) | 100-clock modulator runs at tt and 27, -40 and 85 C, before (commit 48956d0) and after, started together: 146, 153 and 147 s of ngspice analysis time became 111, 116 and 110 (24 to 25 %), 97,473, 102,912 and 97,982 time points became 89,004, 92,351 and 87,364 (9 to 11 %), and Newton iterations fell by 10 to 12 % |
 
 Two more cuts were tried and dropped. A maximum step of 200 ns instead of 50 ns glitched D in a 40-clock run, and device bypass held D at mid-supply for a nanosecond, and neither saved more than a fifth.
 

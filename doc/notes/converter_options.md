@@ -30,11 +30,11 @@ The converter decks therefore used `chgtol=5e-16 trtol=0.5 xmu=0.45 klu` with a 
 
 ## trtol 1 with the comparator's own flip-flop
 
-The comparator now retimes in a six-NAND flip-flop of its own devices (comparator_retiming_flip_flop.md). With it, the ends run at fast_hot and mu = 0.85 at trtol 1 gave every bit of the run at trtol 0.5, and every D edge after the first within 3.4 ps of it. The modulator runs at tt, 27, -40 and 85 C at trtol 1 had no retiming miss and no D glitch. The decks therefore use `chgtol=5e-16 trtol=1 xmu=0.45 klu` (benches/converter_options.inc). The whole-run proof below was made at trtol 0.5.
+The comparator now retimes in a six-NAND flip-flop of its own devices (comparator_retiming_flip_flop.md). With it, the ends run at fast_hot and mu = 0.85 at trtol 1 gave every bit of the run at trtol 0.5, and every D edge after the first within 3.4 ps of it. The modulator runs at tt, 27, -40 and 85 C at trtol 1 had no retiming miss and no D glitch. The decks therefore use `chgtol=5e-16 trtol=1 xmu=0.45 klu` (benches/converter_options.inc), proven as below.
 
 ## The whole-run proof
 
-`make convergence` runs the modulator bench at tt, -40 C and at fast_hot with these options against the same deck with chgtol 2.5e-16 and trtol 0.25, 425 clocks each, and compares the first 30 bits, the D edge times in those clocks (within 0.1 ns) and the sinc2 average of the last 400 clocks (within 2e-4). Its table is doc/convergence.md. On the final circuit (extracted int1 core) both points converged: the D edges moved by 3.1 ps at tt and 3.4 ps at fast_hot, the bits agreed for 48 and for all 426 clocks, the averages were equal to the fifth digit (0.46465 and 0.54455), and no run had a retiming miss or a D glitch. The two runs of a point took 75 and 67 CPU minutes.
+`make convergence` runs the modulator bench at tt, -40 C and at fast_hot with these options against the same deck with chgtol 2.5e-16 and trtol 0.5, 425 clocks each, and compares the first 30 bits, the D edge times in those clocks (within 0.1 ns) and the sinc2 average of the last 400 clocks (within 2e-4). Its table is doc/convergence.md. On the final circuit (the comparator's own flip-flop, clkgen of its own transistors, extracted int1 core) both points converged: the D edges moved by 6 ps at tt and 5 ps at fast_hot, the bits agreed for 40 and for all 426 clocks, the averages were equal (0.46468 and 0.54460), and no run had a retiming miss or a D glitch. The two runs of a point took 16 and 15 CPU minutes together. The first comparison at trtol 1 failed at tt and -40 C on a single D edge, the one at the first CLK edge before EN, where the flip-flop's output latch left its metastable operating point 0.45 ns apart in the two runs. The decks now set that latch by `.ic`, and the comparison was run again on them. The proof at trtol 0.5 with the kit flip-flop had moved the D edges by 3.1 and 3.4 ps, with 75 and 67 CPU minutes a point.
 
 The first run of the comparison read a shift of 0.28 ns at tt and 0.23 ns at fast_hot, common to rising and falling edges, and blamed the CLKR ramp. The cause was the comparison itself. signoff starts ngspice with a start-up file of its own (for SKY130 `set ngbehavior=hsa`, in the spice folder of its output, passed as SPICE_USERINIT_DIR), and the halved deck was run by plain ngspice without it. Runs of 12, 40 and 100 clocks of the same deck without the file gave D 21.716 ns after CLK, and the 12-clock run with halved tolerances 21.713 ns, against 21.437 ns in signoff's run with the file. benches/convergence.py now starts the halved deck with signoff's start-up file and fails if there is none.
 
