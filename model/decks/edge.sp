@@ -34,8 +34,16 @@ vd d_source 0 pwl($d_points) td={d_delay}
 vdb db_source 0 pwl($db_points) td={d_delay}
 rd d_source d_in 1k
 rdb db_source db_in 1k
-xdrive_d d_in 0 0 vdd vdd d sky130_fd_sc_hd__buf_4
-xdrive_db db_in 0 0 vdd vdd db sky130_fd_sc_hd__buf_4
+xdrive_d d_in d vdd 0 dac_driver
+xdrive_db db_in db vdd 0 dac_driver
+
+* the comparator's two inverters from its flip-flop to D or DB
+.subckt dac_driver in out vdd vss
+xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.6 nf=4 ad=0.377 as=0.5655 pd=3.76 ps=5.64
+.ends
 cwire_d d 0 15f
 cwire_db db 0 15f
 
@@ -63,13 +71,14 @@ cclkr clkr 0 5f
 * difference fed back at DC lets the bias and int1 settle in few time steps,
 * and its last int1 nodes start the measurement with both lifted. The
 * feedback is differential only, because resistors beside C1 also tied the
-* common modes. clkgen's synchroniser and its PH2 clock gate start set in
-* both runs, so PH2 is on while CLK is low.
+* common modes. clkgen's synchroniser starts set in both runs, so PH2 is on
+* while CLK is low.
 .param clock_delay=1 d_delay=1 gstart=30u
 .param va={vdd/2} vb={vdd/2} ocm={vdd/2} x1={vdd - 0.6} x2={vdd - 0.6} y1=0.5 y2=0.5
 gstart_a 0 a y1n y1p {gstart/2}
 gstart_b 0 b y1p y1n {gstart/2}
-.ic v(xclkgen.xsync1.a_1108_47#)={vdd} v(xclkgen.xsync2.a_1108_47#)={vdd} v(xclkgen.xgate2.a_642_307#)={vdd}
+.ic v(xclkgen.m1)={vdd} v(xclkgen.m1b)=0 v(xclkgen.q1)={vdd} v(xclkgen.q1b)=0 v(xclkgen.m2)={vdd} v(xclkgen.m2b)=0
+.ic v(ena)={vdd} v(enab)=0
 .ic v(a)={va} v(b)={vb} v(y1p)={ocm} v(y1n)={ocm}
 .ic v(xcore.x1)={x1} v(xcore.x2)={x2} v(xcore.y1)={y1} v(xcore.y2)={y2}
 

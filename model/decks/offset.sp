@@ -30,7 +30,7 @@ cwire_iref IREF 0 10f
 cclkc CLKC 0 15f
 cclkr CLKR 0 5f
 .nodeset v(ENA)=0 v(ENAB)={vdd} v(CLKC)=0 v(CLKR)=0 v(PH1)=0 v(PH2)=0 v(PH1B)={vdd} v(PH2B)={vdd}
-+ v(xclkgen.ph1b_late)={vdd} v(xclkgen.ph2b_late)={vdd} v(xclkgen.rdly)=0 v(xclkgen.gclkb)=0
++ v(xclkgen.ph1b_late)={vdd} v(xclkgen.ph2b_late)={vdd} v(xclkgen.rdly)=0 v(xclkgen.en1)=0
 
 * int2 bias input diode
 xmp0 IREF2 IREF2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
