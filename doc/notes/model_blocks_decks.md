@@ -16,7 +16,7 @@ This prints the scalar figures as `name = value` lines and exits 1 if any run or
 | int1_noise.sp | int1 with C1, chopper held, 53.5 kohm of generic_po at each input, a 20 Mohm DC path beside each C1 | int1's white input noise at 1 kHz |
 | bridge_noise.sp | bridge cell alone, A and B held at VDD/2 through 1 MH | bridge noise at A - B, with 4kT/R of each xhigh_po body added |
 | offset.sp | the circuit of benches/offset.sp | residual offset of one mismatch sample at the three temperatures |
-| edge.sp | int1 with C1, clkgen and bias, benches/bench_bridge.inc at mu, D and DB from buf_4 drivers, started from a quiet run | net C1 charge of one extra rising-plus-falling D pair |
+| edge.sp | int1 with C1, clkgen and bias, benches/bench_bridge.inc at mu, D and DB from the comparator's own driver inverters, started from a quiet run | net C1 charge of one extra rising-plus-falling D pair |
 
 Every resistance of the bridge is the voltage from its rail to the held node over its own current, read from the kit resistor's element current. The enable header therefore counts in the top resistors and the switch in Rdac. ngspice holds the xhigh_po body at its 25 C value, so Rn and Rdac come out flat in temperature, and the card reading is the model's. A body node above VDD + 0.1 V stops the run, because the kit model can converge to hundreds of volts.
 
@@ -34,7 +34,7 @@ For the edge charge, D runs a pattern with a given number of rising-plus-falling
 | 0.5 | 10 | 1100 | 1010 | 1 |
 | 0.75 | 1110 | 11111100 | 11101110 | 1 |
 
-The deck starts settled. A quiet transient of 20 us with CLK held low, D held at its first bit and int1's output difference fed back to the virtual grounds by two 15 uS transconductances lets the bias cell, the CMFB and int1 settle in about 130 time steps. Its last values of A, B, the output common mode and int1's class-AB nodes (X1, X2, Y1, Y2) then start the measurement as initial conditions, with the feedback removed, the output difference at zero and CLK and D running. clkgen's synchroniser flip-flops and its PH2 clock gate start set in both runs, so ENA is high and PH2 conducts while CLK is low. The lead-in has the patterns' duty and ends on their last bit, so the windows start within about 0.25 V of a zero output difference. The run fails if ENA was low or A - B exceeded 5 mV at the end of the quiet run, if ENA fell during the measurement, or if A - B averaged over either of the two clocks before the first window exceeds 5 mV.
+The deck starts settled. A quiet transient of 20 us with CLK held low, D held at its first bit and int1's output difference fed back to the virtual grounds by two 15 uS transconductances lets the bias cell, the CMFB and int1 settle in about 130 time steps. Its last values of A, B, the output common mode and int1's class-AB nodes (X1, X2, Y1, Y2) then start the measurement as initial conditions, with the feedback removed, the output difference at zero and CLK and D running. clkgen's synchroniser latches start set in both runs, so ENA is high and PH2 conducts while CLK is low. (With the kit-cell clkgen the deck set its dfrtp_1 flip-flops and its dlclkp_1 gate on the inverted clock. The clkgen of the project's own transistors has no gate latch on that clock, because PH2B takes ENA directly.) The lead-in has the patterns' duty and ends on their last bit, so the windows start within about 0.25 V of a zero output difference. The run fails if ENA was low or A - B exceeded 5 mV at the end of the quiet run, if ENA fell during the measurement, or if A - B averaged over either of the two clocks before the first window exceeds 5 mV.
 
 The charge a pair depends on int1's output level during the windows, mostly through the finite-gain leak of the two patterns' different output swings. Started 0.3 V below and above zero output difference, tt at 85 C and mu = 0.25 read 3.37 and 4.33 fC against 3.63 fC, slow_cold at -40 C and mu = 0.5 read -0.78 and -1.00 fC against -0.89 fC, and slow_cold at 27 C and mu = 0.5 stayed within 0.04 fC. The figure is therefore defined with the windows near zero output difference, where the loop holds int1's mean output in the converter.
 

@@ -14,7 +14,7 @@ At slow_cold and -40 C the held-chopper gain read 65.6 dB, against 85.8 dB once 
 
 The edge bench started with the outputs at mid supply and both chopper phases off until clkgen's enable synchroniser let them run. With six clocks before the first window, int1 at slow_cold was still slewing back at -40 and 27 C, A - B averaged up to 120 mV a clock, and the edge charge read up to 1.35 pC against a few fC at tt. Twelve clocks passed the 5 mV test on A - B but were still not settled at slow_cold and -40 C, where the charge at mu = 0.5 read -1.91 fC against -0.85 fC after 24 and 36 clocks. The bench now starts from a quiet run (model_blocks_decks.md).
 
-Three ways of starting the edge bench settled failed on false states of int1. An operating point with int1's inputs and outputs held at mid supply left its class-AB nodes near 1.5 V, and the released outputs fell to ground for 2 us. An operating point with ENA forced high and 10 kohm beside each C1 put both outputs at ground at slow_cold and -40 C, and so did a differential feedback in place of the resistors. In both, clkgen's PH2 clock gate latch had come up clear while CLK was low, so every chopper switch was open, the fault already met at the start of the offset bench (int1_offset_bench_start.md). The quiet run sets that latch with an initial condition. Its differential feedback of 100 uS oscillated at slow_cold and -40 C, with A - B swinging by 140 mV, and 30 uS settles within 10 us.
+Three ways of starting the edge bench settled failed on false states of int1. An operating point with int1's inputs and outputs held at mid supply left its class-AB nodes near 1.5 V, and the released outputs fell to ground for 2 us. An operating point with ENA forced high and 10 kohm beside each C1 put both outputs at ground at slow_cold and -40 C, and so did a differential feedback in place of the resistors. In both, clkgen's PH2 clock gate latch had come up clear while CLK was low, so every chopper switch was open, the fault already met at the start of the offset bench (int1_offset_bench_start.md). The quiet run sets that latch with an initial condition (in the clkgen of the project's own transistors, the synchroniser's latches, since PH2B there takes ENA directly). Its differential feedback of 100 uS oscillated at slow_cold and -40 C, with A - B swinging by 140 mV, and 30 uS settles within 10 us.
 
 A `meas tran ... integ` over a window does not interpolate at its limits, and two window charges read 17 fC apart where the window difference is well below 1 fC. A `meas` result keeps seven digits, so the window charges are taken from the integrated current less its value at the first window.
 
