@@ -212,6 +212,8 @@ def replica_circuit(bridge, includes=()):
     lines += [".control", "set num_threads=1", "op"]
     for name in REPLICA_CURRENTS:
         lines += [f"let replica_{name} = i(v{name})", f'echo "replica_{name} = $&replica_{name}"']
+    simulator_cpu = os.path.join(os.path.dirname(os.path.abspath(__file__)), "simulator_cpu.py")
+    lines += [f"shell /usr/bin/python3 {simulator_cpu}"]
     return "\n".join(lines + [".endc"])
 
 

@@ -47,8 +47,17 @@ def simulations(folder):
     runs = []
     for name in ("run.log", "command.log"):
         for log in glob.glob(os.path.join(folder, "**", name), recursive=True):
+            if is_signoff_log(log):
+                continue
             runs.append((os.path.relpath(os.path.dirname(log), folder), simulation_seconds(log)))
     return sorted(runs)
+
+
+def is_signoff_log(log):
+    """Whether a log is that of a planted fault's own sign-off run, whose
+    simulations have logs of their own below it."""
+    with open(log, errors="replace") as handle:
+        return handle.readline().startswith("signoff ")
 
 
 def summary(records, count=5):

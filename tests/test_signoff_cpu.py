@@ -93,3 +93,13 @@ def test_command_exits_non_zero_on_a_missing_record(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "top.cpu")], capture_output=True, text=True)
     assert done.returncode == 1
     assert "no CPU time was recorded" in done.stderr
+
+
+def test_a_fault_run_counts_its_simulations_not_its_own_log(tmp_path):
+    top = record(tmp_path, "top", 60.0, 60.0)
+    run_log(tmp_path, "top", "faults/circuit_rn_width", "signoff 1.6c: top (models, sky130)\nFAIL  spec\n")
+    run_log(tmp_path, "top", "faults/circuit_rn_width/run/spec/model/tt", "model: 90.0 CPU seconds in all\n",
+            log="command.log")
+    lines = signoff_cpu.summary([top])
+    assert "     1.5 CPU minutes  top faults/circuit_rn_width/run/spec/model/tt" in lines
+    assert not any("report no CPU time" in line for line in lines)
