@@ -70,7 +70,7 @@ The options alone could not reach 20 CPU minutes a run, so the cut came from the
 | none: kit-cell clkgen and comparator, trtol 0.5 | modulator, tt, 27 C, 425 clocks, commit 48956d0 | 308,849 + 112,240 | 1,364,710 | 850 s of analysis time on a shared machine | held (trtol 0.25 against 0.5) | reference |
 | clkgen of the project's own transistors, 64 in place of 134 | 100-clock modulator runs at tt, 27, -40 and 85 C, started together with the kit-cell design | 9 to 11 % fewer | 10 to 12 % fewer | 24 to 25 % less analysis time | not run alone | yes |
 | the comparator's own six-NAND flip-flop and driver inverters, 85 device instances to 67, at trtol 1 | ends, fast_hot, mu = 0.85, 425 clocks | 281,250 + 96,880 became 218,082 + 74,442 | 1,225,883 became 1,028,571 | 592 s became 472 s of analysis time | same bits as trtol 0.5, D edges within 3.4 ps after the first | yes |
-| both, trtol 1, latches set by `.ic` (final) | modulator, tt, 27 C, CI run of commit 89b7f13 | see below | see below | see below | held at tt, -40 C and at fast_hot, D edges within 6 ps (doc/convergence.md) | yes |
+| both, trtol 1, latches set by `.ic` (final) | modulator, tt, 27 C, CI run of commit 89b7f13 | 218,626 + 79,480 | 999,195 | 428 CPU s of the ngspice process (7.1 CPU minutes) | held at tt, -40 C and at fast_hot, D edges within 6 ps (doc/convergence.md) | yes |
 | int1 core extracted with its parallel units merged, 66 transistors in place of 112 | int1_loop, slow_cold | | | about 4 % of a run expected | not run: the loop bench's operating point fell into int1's second DC state (int1_extraction_merge.md) | no |
 | a zero-current source with an edge just before each CLKR edge | | | | | not run, because the flip-flop held at trtol 1 without it | no |
 
@@ -78,4 +78,4 @@ The locked rows now judge the modulator at tt and 27 C once (row function), so t
 
 ## Where it stands
 
-In the CI run of commit a3aaee3 each modulator run took 1,774 to 2,008 CPU seconds and each ends run 1,576 to 1,788, with twelve simulations sharing eight cores. The twelve runs took 359 of the 478 CPU minutes of `signoff run`. Two of them, the modulator at tt and at tt with temp = 27, are the same simulation (1,364,710 Newton iterations each), because signoff keeps a row with a temperature apart from one without and the tt corner is at 27 C. The extracted int1 core has 112 transistors where its schematic has 66 instances, because the drawing splits the pair and the current sources into units and fingers and each is extracted as a device of its own. They are about a quarter of the converter's transistors. Reaching the plan's 10 CPU minutes a run needs about a third of today's device evaluations or time points, which the options cannot give: every one of the seven edge clusters of a clock is a comparator, flip-flop or chopper phase that the loop needs resolved. The figure stands in `signoff/pending`.
+In the CI run of commit 89b7f13 every converter run took 5.9 to 7.6 CPU minutes of its ngspice process (benches/simulator_cpu.py), with eight simulations sharing eight cores, and `make` ran the modulator at tt and 27 C in 6.8 CPU minutes on a fresh clone. The eleven converter runs took 73.8 of the 102.6 CPU minutes of the sign-off runs, and `.ci/run` ended in 19.5 minutes. The tables above were taken on the kit-cell circuit at trtol 0.5 and are kept as the record of where the time went before the cut. The earlier CI runs' figures (26 to 53 minutes a run) were ngspice's analysis times on busier machines, which are elapsed times.
