@@ -65,10 +65,10 @@ The machine provides the tools, and `.ci/run` installs the few that it lacks:
 
 These are the commands, with the time each took on an 8-core machine:
 
-    make                # netlists, the int1 core layout, the decimator's benches and flow, and the converter once at tt and 27 C
-    make test           # the unit tests of the model and the measurement scripts (about 1 minute)
-    make check          # make test, then signoff run on every configuration in signoff/
-    make decimator      # the decimator's Icarus benches and its OpenROAD flow on sky130hd (about 4 CPU minutes)
+    make                # netlists, the int1 core layout, the decimator's benches and flow, and the converter once at tt and 27 C (about 9 minutes)
+    make test           # the unit tests of the model and the measurement scripts (under 1 minute)
+    make check          # make test, then signoff run on every configuration in signoff/ (about 20 minutes, 103 CPU minutes)
+    make decimator      # the decimator's Icarus benches and its OpenROAD flow on sky130hd (about 2 CPU minutes)
 
 `make` prints the sinc2-weighted bitstream average over 400 clocks, the ideal average from the replica bridges, their difference (`error`), the retiming misses, the supply power and the CPU time of the run. It exits 0 whenever the run gave its figures, and judging the rows is the work of `make check`. CI runs `.ci/run`, which installs what it uses, calls `make check`, prints `signoff/pending`, and ends with the CPU and wall-clock minutes of every sign-off run, of all together, and of the five longest simulations.
 

@@ -19,3 +19,5 @@ Three ways of starting the edge bench settled failed on false states of int1. An
 A `meas tran ... integ` over a window does not interpolate at its limits, and two window charges read 17 fC apart where the window difference is well below 1 fC. A `meas` result keeps seven digits, so the window charges are taken from the integrated current less its value at the first window.
 
 Started enabled, the chopped-gain bench failed its transient operating point at slow_cold and -40 C and the output railed, and the offset bench found an operating point with both outputs near ground at fast_hot and 27 C, and with nodesets on the virtual grounds and the outputs at slow_cold and 85 C. Both still start with EN low.
+
+The edge deck drew its D and DB drivers as the kit's buf_4 and set the kit-cell clkgen's synchroniser and gate latches by the names of their inner nodes. Once the comparator and clkgen were drawn from the project's own transistors, the sign-off's netlist no longer carried buf_4, so every edge run stopped on an unknown subcircuit, and the initial conditions named nodes that no longer exist, which ngspice ignores with a warning only. The deck now draws the comparator's own two driver inverters and sets the new synchroniser's latches (m1, q1, m2 and ENA), and the offset decks guide the new gate latch en1 in place of the old gclkb.
