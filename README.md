@@ -143,7 +143,7 @@ The CPU table of a converter run (by event and by block) is in doc/notes/convert
 
 ## CPU time
 
-In the CI run above, `.ci/run` took 19.5 minutes on 8 cores and its sign-off runs 102.6 CPU minutes together (102.4 for signoff/sorbit.toml, 0.2 for signoff/int1_core.toml), against the budget of 60 minutes and 300 CPU minutes. `signoff run signoff/sorbit.toml` simulates the converter eleven times. Each of those runs took 5.9 to 7.6 CPU minutes of ngspice's own process, which every deck reports from /proc, and the modulator at tt and 27 C 7.1 CPU minutes. `make` on a fresh clone with an empty HOME ran the same modulator run in 6.8 CPU minutes (405.5 s, printed by `make`) and took 8.7 minutes in all. The model bench took 136 to 146 CPU seconds a corner, and the planted Rn fault runs it again at every corner. Note that ngspice's own "Total analysis time" is elapsed time, not CPU time, so the figures of earlier runs that quoted it as CPU time read high on a busy machine.
+In the CI run above, `.ci/run` took 19.5 minutes on 8 cores and its sign-off runs 102.6 CPU minutes together (102.4 for signoff/sorbit.toml, 0.2 for signoff/int1_core.toml), against the budget of 60 minutes and 300 CPU minutes. `signoff run signoff/sorbit.toml` simulates the converter eleven times. Each of those runs took 5.9 to 7.6 CPU minutes of ngspice's own process, which every deck reports from /proc, and the modulator at tt and 27 C 7.1 CPU minutes. `make` on a fresh clone of commit 40e0e1e (the same circuits and decks) with an empty HOME ran the same modulator run in 6.8 CPU minutes (405.5 s, printed by `make`) and took 8.7 minutes in all. The model bench took 136 to 146 CPU seconds a corner, and the planted Rn fault runs it again at every corner. Note that ngspice's own "Total analysis time" is elapsed time, not CPU time, so the figures of earlier runs that quoted it as CPU time read high on a busy machine.
 
 The cut came from the circuit: a clock generator and a retiming flip-flop of the project's own transistors, with which the converter decks resolve every decision at trtol 1 in place of 0.5, and a model edge deck that starts settled. doc/notes/converter_cpu_time.md lists every attempt with its run, doc/notes/converter_options.md the choice of the options, and doc/notes/model_blocks_decks.md the model bench's decks.
 
