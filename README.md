@@ -39,7 +39,7 @@ The converter is the bridge and the readout. Every analog block is a transistor-
 | VSS | ground | |
 | CLK | input | 500 kHz, duty cycle 50 +- 0.3 % (a flip-flop divider meets it), edges under 5 ns |
 | EN | input | high runs the converter, low removes every bias current and holds every analog clock in its off state |
-| BS | output | bitstream, one bit for each CLK period, updated about 20 ns after CLK rises; sample it on CLK falling |
+| BS | output | bitstream, one bit for each CLK period, updated about 22 ns after CLK rises (17.6 to 30.5 ns over the corners); sample it on CLK falling |
 | CODE[22:0] | output | sinc2 sum of the last 4999 bits, the bitstream average times 2500 squared; changes on CLK rising |
 | READY | output | high for one CLK period when a new CODE is presented, first at clock 5064 after EN, then every 2500 clocks |
 
