@@ -33,13 +33,14 @@ vtn OUTN OUTNA dc 0 ac 0
 itp 0 OUTP dc 0 ac 0
 itn 0 OUTN dc 0 ac 0
 
-* common-mode loop probes at the CMFB sense node, zero at DC
-* The CMFB loop closes inside the core, so it is opened at its sense node xcore.cms. A current
-* across each sense resistor is a series voltage of I Rsense, and a current into xcore.cms is
-* the shunt injection of the same break.
-icsp OUTPA xcore.cms dc 0 ac 0
-icsn OUTNA xcore.cms dc 0 ac 0
-icsh 0 xcore.cms dc 0 ac 0
+* common-mode loop probes across the CMFB link, zero at DC
+* The CMFB loop closes inside the core, so it is opened at the link resistor between
+* the sense node xcore.cms and the CMFB pair's gate xcore.cmg. A current across the
+* link is a series voltage of I Rlink, and a current into xcore.cmg is the shunt
+* injection of the same break. The sense network itself is R||C, so a break across
+* its resistors would not be a plain series voltage.
+icl xcore.cms xcore.cmg dc 0 ac 0
+ich 0 xcore.cmg dc 0 ac 0
 
 * next stages as load: int2, and the comparator's feedforward pair with its clock held low
 xint2 VDD VSS OUTP OUTN Y2P Y2N IREF2 int2
@@ -89,19 +90,17 @@ let tdm = (ac1.tvd*tid - 1)/(ac1.tvd + tid + 2)
 * common-mode loop, voltage then current injection
 alter itp acmag=0
 alter itn acmag=0
-alter icsp acmag=1
-alter icsn acmag=1
+alter icl acmag=1
 ac dec 40 10 1g
-let rsense = real(v(xcore.cms)[0] - v(OUTPA)[0])
-let tvc = -(v(xcore.cms) - rsense)/v(xcore.cms)
-alter icsp acmag=0
-alter icsn acmag=0
-alter icsh acmag=1
+let rlink = real(v(xcore.cmg)[0] - v(xcore.cms)[0])
+let tvc = -v(xcore.cms)/(v(xcore.cms) + rlink)
+alter icl acmag=0
+alter ich acmag=1
 ac dec 40 10 1g
-let iret = (2*v(xcore.cms) - v(OUTPA) - v(OUTNA))/ac3.rsense
+let iret = (v(xcore.cmg) - v(xcore.cms))/ac3.rlink
 let tic = iret/(1 - iret)
 let tcm = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
-print ac3.rsense
+print ac3.rlink
 
 * unity-gain frequencies and phase margins
 let dm_db = db(ac2.tdm)

@@ -15,15 +15,17 @@ set trackPitch 0.8
 set trackWidth 0.4
 set deviceGap 1.0
 
-# kit cells: resistor segments and the 16 x 16 MIM
-foreach {w l} {1.0 25.0 1.0 18.75 0.35 34.0} {
-    load [format "int1_core_rhp_%s_%s" [string map {. p} $w] [string map {. p} $l]] -silent
-    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $w l $l guard 0]]
+# kit cells: resistor segments and the MIM plates
+foreach {kind w l} {high 1.0 25.0 high 1.0 18.75 high 0.35 34.0 high 1.0 5.0 xhigh 0.35 38.0} {
+    load [format "int1_core_r%s_%s_%s" $kind [string map {. p} $w] [string map {. p} $l]] -silent
+    sky130::sky130_fd_pr__res_${kind}_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_${kind}_po_0p35_defaults] [list w $w l $l guard 0]]
     save
 }
-load int1_core_mim16 -silent
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 16 l 16}]
-save
+foreach size {20 7} {
+    load int1_core_mim$size -silent
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
+    save
+}
 load int1_core -silent
 
 set terminals {}
@@ -173,12 +175,12 @@ proc single {side type yChannel wf l cols gate cursor} {
     return [expr {$cursor + $width + $deviceGap}]
 }
 
-# input pair: cross-coupled quad of 5/1 units, two rows, poly dummies
+# input pair: cross-coupled quad of 4 x 5/2 units, two rows, poly dummies
 set quadGap 0.6
 set lowerTop [expr {$nmosTop - 5.0 - 1.5}]
-pair nfetlvt $nmosTop 5.0 1.0 {TAIL DA TAIL} GP {TAIL DB TAIL} GN $quadGap 2 1
-pair nfetlvt $lowerTop 5.0 1.0 {TAIL DB TAIL} GN {TAIL DA TAIL} GP $quadGap 4 1
-set quadWall [expr {$quadGap + [moswidth {TAIL DA TAIL} 1.0 1] + 0.5}]
+pair nfetlvt $nmosTop 5.0 2.0 {TAIL DA TAIL DA TAIL} GP {TAIL DB TAIL DB TAIL} GN $quadGap 2 1
+pair nfetlvt $lowerTop 5.0 2.0 {TAIL DB TAIL DB TAIL} GN {TAIL DA TAIL DA TAIL} GP $quadGap 4 1
+set quadWall [expr {$quadGap + [moswidth {TAIL DA TAIL DA TAIL} 2.0 1] + 0.5}]
 set nCursor [expr {$quadWall + 0.41 + 0.8}]
 
 # NMOS pairs mirrored about the axis
@@ -186,12 +188,12 @@ foreach spec {
     {nfetlvt 5.0 0.5 {FA DA FA} VCI {FB DB FB} VCI}
     {nfetlvt 4.0 0.35 {INP GP INP} PH1 {INN GN INN} PH1}
     {nfetlvt 4.0 0.35 {INP GN INP} PH2 {INN GP INN} PH2}
-    {nfet 2.0 1.0 {DN1 NA} VCN {DN2 NB} VCN}
+    {nfet 4.0 1.0 {DN1 NA} VCN {DN2 NB} VCN}
     {nfet 2.0 0.15 {DN1 Y1} PH1 {DN2 Y2} PH1}
     {nfet 2.0 0.15 {DN1 Y2} PH2 {DN2 Y1} PH2}
     {nfetlvt 2.0 1.0 {X1 Y1} VBNAB {X2 Y2} VBNAB}
     {nfetlvt 2.0 0.5 {VSS OUTP VSS OUTP} Y1 {VSS OUTN VSS OUTN} Y2}
-    {nfetlvt 4.0 1.0 {DS CT} CMS {DR CT} VCM}
+    {nfetlvt 4.0 1.0 {DS CT} CMG {DR CT} VCM}
     {nfet 2.0 2.0 {CT VSS} VBN {CT VSS} VBN}
     {nfet 0.42 0.15 {Y1 VSS NA} ENAB {Y2 VSS NB} ENAB}
 } {
@@ -202,10 +204,10 @@ foreach spec {
 # poly resistors as straight segments in series, top ends toward the channel
 set segmentPitch(0.35) 1.0
 set segmentPitch(1.0) 1.8
-proc resistor {w l count xEnd side endA endB} {
+proc resistor {w l count xEnd side endA endB {kind high}} {
     global segmentPitch
     set seg [expr {double($l) / $count}]
-    set cell [format "int1_core_rhp_%s_%s" [string map {. p} $w] [string map {. p} $seg]]
+    set cell [format "int1_core_r%s_%s_%s" $kind [string map {. p} $w] [string map {. p} $seg]]
     set half [expr {$seg / 2.0 + 1.0}]
     set yCenter [expr {-1.6 - $seg / 2.0 - 2.08}]
     set pitch $segmentPitch($w)
@@ -233,19 +235,21 @@ proc resistor {w l count xEnd side endA endB} {
     return [expr {$side eq "left" ? $xb - $pitch - 1.5 : $xb + $pitch + 1.5}]
 }
 
-# Miller capacitor, 16 x 16 MIM, top plate to the output
-proc mim {xc top bottom} {
-    set yc -11.5
+# MIM capacitor of a square plate, its top edge 3.5 um under the channel
+proc mim {xc top bottom {size 20}} {
+    set half [expr {$size / 2.0}]
+    set yc [expr {-3.5 - $half}]
+    set dx [expr {min(4.0, $half - 1.0)}]
     set xc [snapped $xc]
     box values ${xc}um ${yc}um ${xc}um ${yc}um
-    getcell int1_core_mim16 child 0 0
-    rect m3 [expr {$xc + 3.8}] [expr {$yc + 8.0}] [expr {$xc + 4.2}] [expr {$yc + 9.6}]
-    rect m2 [expr {$xc + 3.85}] [expr {$yc + 9.2}] [expr {$xc + 4.15}] [expr {$yc + 9.6}]
-    square via2 [expr {$xc + 4.0}] [expr {$yc + 9.4}] 0.14
-    terminal $bottom [expr {$xc + 4.0}] [expr {$yc + 9.4}] n 2
-    rect m4 [expr {$xc - 4.2}] [expr {$yc + 7.5}] [expr {$xc - 3.8}] [expr {$yc + 10.8}]
-    set x [expr {$xc - 4.0}]
-    set y [expr {$yc + 10.5}]
+    getcell int1_core_mim$size child 0 0
+    rect m3 [expr {$xc + $dx - 0.2}] [expr {$yc + $half}] [expr {$xc + $dx + 0.2}] [expr {$yc + $half + 1.6}]
+    rect m2 [expr {$xc + $dx - 0.15}] [expr {$yc + $half + 1.2}] [expr {$xc + $dx + 0.15}] [expr {$yc + $half + 1.6}]
+    square via2 [expr {$xc + $dx}] [expr {$yc + $half + 1.4}] 0.14
+    terminal $bottom [expr {$xc + $dx}] [expr {$yc + $half + 1.4}] n 2
+    rect m4 [expr {$xc - $dx - 0.2}] [expr {$yc + $half - 0.5}] [expr {$xc - $dx + 0.2}] [expr {$yc + $half + 2.8}]
+    set x [expr {$xc - $dx}]
+    set y [expr {$yc + $half + 2.5}]
     square m3 $x $y 0.25
     rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
     square via3 $x $y 0.16
@@ -254,23 +258,31 @@ proc mim {xc top bottom} {
 }
 
 # Miller zero resistors beside the output stage, then the CMFB sense pair on the left
-# and the VDD/2 divider on the right, each pair side by side, then the Miller capacitors
-set capPitch 19.0
-foreach {side sign x y zx zy out r1 r2} {
-    left -1 X1 Y1 ZX1 ZY1 OUTP {OUTP CMS} {OUTN CMS}
-    right 1 X2 Y2 ZX2 ZY2 OUTN {VDD VCM} {DIVF VCM}
+# and the VDD/2 divider, the VCP offset and the CMFB link on the right, then the
+# Miller capacitors and the sense bypass, bottom plate on the output
+set capPitch 23.0
+foreach {side sign x y zx zy out} {
+    left -1 X1 Y1 ZX1 ZY1 OUTP
+    right 1 X2 Y2 ZX2 ZY2 OUTN
 } {
     set edge [expr {$sign * ($nCursor + 0.5)}]
     set edge [resistor 1.0 150 6 $edge $side $x $zx]
     set edge [resistor 1.0 75 4 $edge $side $y $zy]
-    set length [expr {$side eq "left" ? 272 : 544}]
-    set count [expr {$side eq "left" ? 8 : 16}]
-    set edge [resistor 0.35 $length $count $edge $side {*}$r1]
-    set edge [resistor 0.35 $length $count $edge $side {*}$r2]
-    set center [expr {$edge + $sign * 8.0}]
+    if {$side eq "left"} {
+        set edge [resistor 0.35 2280 60 $edge $side OUTP CMS xhigh]
+        set edge [resistor 0.35 2280 60 $edge $side OUTN CMS xhigh]
+    } else {
+        set edge [resistor 0.35 544 16 $edge $side VDD VCM]
+        set edge [resistor 0.35 544 16 $edge $side DIVF VCM]
+        set edge [resistor 0.35 204 6 $edge $side VDD RCP]
+        set edge [resistor 1.0 10 2 $edge $side CMG CMS]
+    }
+    set center [expr {$edge + $sign * 10.0}]
     mim $center $out $zx
     mim [expr {$center + $sign * $capPitch}] $out $zy
-    set cursor($side) [expr {abs($center + $sign * ($capPitch + 9.0)) + $deviceGap}]
+    set small [expr {$center + $sign * ($capPitch + 17.0)}]
+    mim $small CMS $out 7
+    set cursor($side) [expr {abs($small + $sign * 5.5) + $deviceGap}]
 }
 
 # NMOS singles; the 2/2 mirrors interdigitated
@@ -279,7 +291,7 @@ foreach spec {
     {nfet 2.0 2.0 {NA VSS NB VSS NA} VBN}
     {nfetlvt 0.5 4.0 {VCI TAIL} VCI}
     {nfet 2.0 2.0 {VBN VSS} VBN}
-    {nfet 0.42 6.0 {VCN VSS} VCN}
+    {nfet 0.6 6.0 {VCN VSS} VCN}
     {nfet 2.0 2.0 {VCP VSS} VBN}
     {nfet 1.0 0.15 {VBN VSS} ENAB}
 } {
@@ -303,8 +315,8 @@ foreach spec {
 set ringLeft [expr {-$leftCursor - 0.5}]
 set ringRight [expr {$rightCursor + 0.5}]
 set ringTop -0.5
-set ringBottom [expr {-1.6 - 34.0 - 4.16 - 1.2}]
-# The bottom clears the longest resistor segment (34 um and its 2.08 um heads).
+set ringBottom [expr {-1.6 - 38.0 - 4.16 - 1.2}]
+# The bottom clears the longest resistor segment (38 um and its 2.08 um heads).
 proc taps {tap tapc rects} {
     foreach {a b c d} $rects {
         rect $tap $a $b $c $d
@@ -370,16 +382,17 @@ set pChannelBottom [expr {$channelBottom + 0.4 + [llength $netsN] * $trackPitch 
 
 # PMOS region above the channel
 # The PMOS row is placed before its nets are collected, so its half of the channel
-# is sized for the 24 nets that the PMOS and the n-well tap reach.
-set pTracks 24
+# is sized for the 25 nets that the PMOS and the n-well tap reach.
+set pTracks 25
 set pmosBottom [expr {$pChannelBottom + $pTracks * $trackPitch + 2.4}]
 
 # current sources interdigitated on the axis
-set width [moswidth {FA VDD FB VDD FA VDD FB VDD FA VDD FB} 3.0]
-mos pfetlvt [expr {-$width / 2.0}] $pmosBottom 4.0 3.0 {FA VDD FB VDD FA VDD FB VDD FA VDD FB} IREF 0 2
+set sources {FA VDD FB VDD FA VDD FB VDD FA VDD FB VDD FA VDD FB VDD FA}
+set width [moswidth $sources 3.0]
+mos pfetlvt [expr {-$width / 2.0}] $pmosBottom 8.0 3.0 $sources IREF 0 2
 set pCursor [expr {$width / 2.0 + $deviceGap}]
 foreach spec {
-    {pfetlvt 4.0 1.0 {FA DP1 FA} VCP {FB DP2 FB} VCP}
+    {pfetlvt 4.0 1.0 {FA DP1 FA DP1 FA DP1 FA} VCP {FB DP2 FB DP2 FB DP2 FB} VCP}
     {pfetlvt 2.0 0.35 {DP1 X1} PH1B {DP2 X2} PH1B}
     {pfetlvt 2.0 0.35 {DP1 X2} PH2B {DP2 X1} PH2B}
     {pfetlvt 4.0 1.0 {Y1 X1} VBPAB {Y2 X2} VBPAB}
@@ -391,11 +404,11 @@ foreach spec {
 }
 set pLeft $pCursor
 foreach spec {
-    {pfetlvt 2.0 2.0 {FA VDD FB VDD FA} DS}
-    {pfetlvt 2.0 2.0 {DS VDD} DS}
-    {pfetlvt 2.0 2.0 {VDD IREF VDD} IREF}
-    {pfetlvt 2.0 2.0 {VBN VDD} IREF}
-    {pfetlvt 2.0 2.0 {VCN VDD} IREF}
+    {pfetlvt 8.0 2.0 {FA VDD FB VDD FA} DS}
+    {pfetlvt 8.0 2.0 {DS VDD} DS}
+    {pfetlvt 8.0 2.0 {VDD IREF VDD} IREF}
+    {pfetlvt 8.0 2.0 {VBN VDD} IREF}
+    {pfetlvt 8.0 2.0 {VCN VDD} IREF}
     {pfet 1.0 0.15 {IREF VDD} ENA}
 } {
     lassign $spec type wf l cols gate
@@ -403,13 +416,13 @@ foreach spec {
 }
 set pRight $pCursor
 foreach spec {
-    {pfetlvt 2.0 2.0 {DR VDD} DR}
-    {pfetlvt 0.5 2.0 {VCP VDD} VCP}
-    {pfetlvt 2.0 2.0 {VBNAB VDD} IREF}
+    {pfetlvt 8.0 2.0 {DR VDD} DR}
+    {pfetlvt 4.0 1.0 {VCP RCP VCP RCP} VCP}
+    {pfetlvt 8.0 2.0 {VBNAB VDD} IREF}
     {pfetlvt 4.0 1.0 {VBPAB PR} VBPAB}
     {pfetlvt 1.0 1.0 {PR VDD} PR}
     {pfet 0.42 0.15 {VBPAB VDD} ENA}
-    {pfetlvt 2.0 2.0 {VCI VDD} IREF}
+    {pfetlvt 8.0 2.0 {VCI VDD} IREF}
 } {
     lassign $spec type wf l cols gate
     set pRight [single right $type $pmosBottom $wf $l $cols $gate $pRight]
@@ -417,7 +430,7 @@ foreach spec {
 
 # n-well and its tap ring
 set pRingBottom [expr {$pmosBottom - 1.4}]
-set pRingTop [expr {$pmosBottom + 4.0 + 1.0}]
+set pRingTop [expr {$pmosBottom + 8.0 + 1.0}]
 set pRingLeft [expr {-$pLeft - 0.5}]
 set pRingRight [expr {$pRight + 0.5}]
 rect nwell [expr {$pRingLeft - 0.2}] [expr {$pRingBottom - 0.2}] [expr {$pRingRight + 0.2}] [expr {$pRingTop + 0.2}]
@@ -511,7 +524,7 @@ foreach net $netsN {
 
 # tracks, labelled with their nets
 set ports {VDD VSS INP INN OUTP OUTN IREF PH1 PH1B PH2 PH2B ENA ENAB}
-set probed {CMS X1 Y1 TAIL FA NA NB}
+set probed {CMS CMG X1 Y1 TAIL FA NA NB}
 set labelled {}
 dict for {key xs} $span {
     lassign [split $key ,] side net
