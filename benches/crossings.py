@@ -20,6 +20,8 @@ BENCHES = {
     "comparator_timing": (["comparator", "clkgen", "bridge"],
                           ["d_spread_ps", "switch_rise_spread_ps", "switch_fall_spread_ps"]),
     "startup": (["bias", "bridge"], ["settle_us"]),
+    "headroom": (["int1_core", "bias"], ["headroom_mv", "mpa_mv", "mpb_mv", "mpc1_mv", "mpc2_mv",
+                                         "mna_mv", "mnb_mv", "mnc1_mv", "mnc2_mv"]),
 }
 
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
