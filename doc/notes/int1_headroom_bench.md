@@ -24,7 +24,7 @@ The extraction numbers its devices X0, X1, ... in an order that changes with the
 | MNCN | nfet | VCN | VCN | VSS |
 | MPCP | pfet | VCP | VCP | VDD |
 
-The gates of the folding sources MPA and MPB are left open, so that a new bias net keeps them found, and the CMFB's own sources on the same nodes are told apart by their gate DS. The table is ROLES at the top of the script. A role that fits no device fails the bench, as does a device that fits two roles. When you add a device to int1, such as a low-voltage cascode replica, add its role. When you remove one, remove its role.
+The gates of the folding sources MPA and MPB are left open, so that a new bias net keeps them found, and the CMFB's own sources on the same nodes are told apart by their gate DS. The table is ROLES at the top of the script. A role that fits no device fails the bench, as does a device that fits two roles. On the schematic netlist (`--schematic`) each role finds exactly its own instance (XMPA, XMPCA, XMPC1 and so on), and the bench reads 97.61 mV at tt there, against 97.23 mV extracted. When you add a device to int1, such as a low-voltage cascode replica, add its role. When you remove one, remove its role.
 
 Vds and Vdsat are read from the kit's transistor inside each wrapped device, for example `@m.xcore.x73.msky130_fd_pr__pfet_01v8_lvt[vds]`. ngspice gives Vds as positive for a PMOS drawn with its drain and source in order and negative for one extracted the other way round, so the margin is |Vds| - |Vdsat| for both types. On MPC1 (X73) at fast_hot the bench read Vds -0.1467 V, and the op's FA less DP1 is 0.1469 V. ngspice's own `show` of the device gives the same Vdsat of 0.1553 V.
 
