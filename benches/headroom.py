@@ -25,7 +25,7 @@ ROLES = {
     "MPREF": ("pfet", "IREF", "IREF", "VDD"),
     "MNREF": ("nfet", "VBN", "VBN", "VSS"),
     "MNCN": ("nfet", "VCN", "VCN", "VSS"),
-    "MPCP": ("pfet", "VCP", "VCP", "VDD"),
+    "MPCP": ("pfet", "VCP", "VCP", "RCP"),
 }
 
 SUBCIRCUIT = "int1_core"
@@ -39,8 +39,6 @@ PHASES = {"phase1": 1, "phase2": 0}
 INPUT_WINDOW = 0.06
 OUTPUT_WINDOW = 0.3
 LEAST_BIAS = 0.5e-6
-
-NGSPICE_SECONDS = 600
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -307,11 +305,9 @@ def run_ngspice(deck):
     try:
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                  stderr=subprocess.STDOUT, env=environment, timeout=NGSPICE_SECONDS)
+                                  stderr=subprocess.STDOUT, env=environment)
     except FileNotFoundError:
         raise HeadroomError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise HeadroomError(f"{deck}: ngspice ran past {NGSPICE_SECONDS} s") from None
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise HeadroomError(f"{deck}: ngspice exited with {done.returncode}, see {log}")

@@ -257,9 +257,9 @@ proc mim {xc top bottom {size 20}} {
     terminal $top $x $y n 2
 }
 
-# Miller zero resistors beside the output stage, then the CMFB sense pair on the left
-# and the VDD/2 divider, the VCP offset and the CMFB link on the right, then the
-# Miller capacitors and the sense bypass, bottom plate on the output
+# Miller zero resistors beside the output stage, then one CMFB sense resistor on each
+# side, the VDD/2 divider on the left and the VCP offset and the CMFB link on the right,
+# then the Miller capacitors and the sense bypass, bottom plate on the output
 set capPitch 23.0
 foreach {side sign x y zx zy out} {
     left -1 X1 Y1 ZX1 ZY1 OUTP
@@ -270,10 +270,10 @@ foreach {side sign x y zx zy out} {
     set edge [resistor 1.0 75 4 $edge $side $y $zy]
     if {$side eq "left"} {
         set edge [resistor 0.35 2280 60 $edge $side OUTP CMS xhigh]
-        set edge [resistor 0.35 2280 60 $edge $side OUTN CMS xhigh]
-    } else {
         set edge [resistor 0.35 544 16 $edge $side VDD VCM]
         set edge [resistor 0.35 544 16 $edge $side DIVF VCM]
+    } else {
+        set edge [resistor 0.35 2280 60 $edge $side OUTN CMS xhigh]
         set edge [resistor 0.35 204 6 $edge $side VDD RCP]
         set edge [resistor 1.0 10 2 $edge $side CMG CMS]
     }

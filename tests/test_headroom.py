@@ -49,7 +49,7 @@ def test_switches_and_enable_devices_take_no_role():
 
 
 def test_a_role_with_no_device_fails():
-    text = CORE.replace("X18 vcp vcp VDD", "X18 vcp vbn VDD")
+    text = CORE.replace("X18 vcp vcp rcp", "X18 vcp vbn rcp")
     with pytest.raises(HeadroomError, match="MPCP"):
         headroom.assign_roles(headroom.subcircuit_devices(text))
 
