@@ -1,0 +1,34 @@
+# int1 headroom and CMFB sense redesign
+
+At fast_hot the PMOS half of int1's folded cascode has one Vsg of the output PMOS (about 0.5 V) for the folding source, the cascode and the chopper switch. The folding sources ran in strong inversion (Vdsat 0.24 V) and the cascode at Vdsat 0.15 V, so MPC1 sat in triode (headroom bench on the drawn core of commit 8010cb2: -8.6 mV at fast_hot, -4.7 mV at ff, 85 C, 1.62 V).
+
+## Changes
+
+| Device | Before | After | Why |
+|---|---|---|---|
+| MPA, MPB | 4/3 x5 | 8/3 x8 | weak inversion, Vdsat 0.15 V at fast_hot |
+| MPREF and every IREF mirror | 2/2 | 8/2 | same current density as MPA, so the ratios hold |
+| MPCA, MPCB, MPS, MPR | 2/2 | 8/2 | weak inversion like MPA |
+| MPC1, MPC2 | 8/1 | 24/1 | Vdsat 0.1 V at fast_hot |
+| MPCP | 0.5/2 diode from VDD | 12/1 diode from RCP | at the cascodes' current density |
+| RCP | none | high_po 0.35/204, about 200 kohm | puts the folding nodes about 0.2 V below VDD at tt, from the PTAT current of the VBN mirror, so the offset follows kT/q like the Vdsat of the weak-inversion sources |
+| MNC1, MNC2 | 2/1 | 4/1 | Vdsat 0.1 V at fast_hot |
+| MNCN | 0.42/6 | 0.6/6 | lowers VCN so NA keeps its margin with the wider cascodes |
+| M1, M2 | 20/1 | 40/2 | four times the area for the raw offset |
+| Miller capacitors | 16 x 16 | 20 x 20 | the larger pair's drain pole |
+| RS1, RS2 | high_po 0.35/272, 270 kohm | xhigh_po 0.35/2280, about 17 Mohm | loads each output with 1/13 of its own devices' conductance at slow_cold, 1/25 at fast_hot |
+| CS1, CS2 | none | MIM 7 x 7, 0.1 pF | bypass the sense above about 100 kHz, bottom plate on the output |
+| RLINK | none | high_po 1/10, about 4 kohm | joins the sense node CMS to the CMFB pair's gate CMG; int1_loop opens the common-mode loop across it |
+
+## Failures on the way
+
+- The first cut scaled MPA to 16/3 x5 with its references at 8/2. In weak inversion the mirror ratio followed W/L more closely than before, MPA rose from 5.6 to 7.0 uA at tt, and the CMFB had to switch MPCA off at slow_cold and at ss, -40 C, 1.98 V to absorb it. The common-mode loop lost its range there. Fix: MPA at 8/3 x8 (ratio 2.67), which gives back the 5.5 uA at tt.
+- Wider cascodes alone moved the folding node up, because a diode in strong inversion set VCP: at fast_hot MPC1 still read -10 mV. Fix: the VCP diode at the cascodes' current density, offset from VDD by RCP.
+- With the pair at 40/2 the differential phase margin fell to 52.8 deg at slow_cold on the schematic (pair drain pole). Fix: Miller capacitors of 20 x 20 (65.1 deg on the schematic, 62.6 deg extracted).
+- int1_loop opened the common-mode loop by a current across each sense resistor, which is a series voltage only for a plain resistor. With the bypass capacitor in parallel it is not, so the link resistor RLINK now carries the break.
+- A one-segment RLINK puts both of its terminals on one x, and their metal2 verticals clashed in the layout script. Fix: two segments of 5 um.
+- Scratch decks of this work first ran without ngspice's hsa compatibility mode, which the sign-off sets. The comparator's hvt models then fail their parameter check at -40 C. Scratch decks need `set ngbehavior=hsa` in a .spiceinit beside them.
+
+## Left alone
+
+The class-AB bias replica XMNAB sits at Vds 48 mV at slow_cold (VBPAB two Vsg below a 1.62 V supply). The output stage's quiescent current still follows its replica ratio there (1.53 uA against 1.55 uA before), and the held gain is 109 dB on the schematic.
