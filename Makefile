@@ -73,6 +73,13 @@ plots:
 	@[ -n "$(SPEC)" ] || { echo "name the spec folder of a sign-off run: make plots SPEC=build/signoff/sorbit/spec"; exit 1; }
 	$(PYTHON) doc/plots.py $(SPEC) --source "$(SPEC)"
 
+# margins table of a sign-off run, from its reports
+.PHONY: margins
+REPORT ?= build/signoff/sorbit/report.json build/signoff/int1_core/report.json
+margins:
+	@[ -n "$(RUN)" ] || { echo "name the run of the reports: make margins RUN=\"CI run of commit abc1234\" [REPORT=...]"; exit 1; }
+	$(PYTHON) doc/margins.py $(REPORT) --run "$(RUN)"
+
 # int1 core layout and its picture
 .PHONY: layout layout-png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,0 +1,1 @@
+include = "signoff/int1_core.limits.toml"
