@@ -456,22 +456,6 @@ def silent_bodies(contributions, names):
     return list(names)
 
 
-def device_totals(contributions):
-    """Each device's own total of the .noise contributions, by name.
-
-    ngspice lists a device's total and then its parts, named by the total and
-    a suffix (.id, .1overf, _thermal, _1overf).
-    """
-    names = [name for name in contributions if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
-    present = set(names)
-
-    def part(name):
-        return name.rsplit(".", 1)[0] in present or name.rsplit("_", 1)[0] in present
-
-    return {name: float(contributions[name][0]) for name in names if not part(name)}, \
-        {name: float(contributions[name][0]) for name in names if part(name)}
-
-
 def body_noise(text, bodies, celsius, index=0, count=1):
     """4kT/R of each silent body, carried to the output by its printed transfer (V^2/Hz).
 
@@ -541,48 +525,157 @@ def simulate_bridge_noise(corner):
     return bridge_noise(corner, corner["folder"] / "blocks", text, TEMPERATURES)
 
 
+# int1 noise: the .noise points, white noise taken at the last one
+NOISE_FREQUENCIES = (1.0, 10.0, 100.0, 1000.0)
+
+# nets of int1_core on either side of the output choppers
+CHOPPED_NETS = ("dp1", "dp2", "dn1", "dn2")
+UNCHOPPED_NETS = ("x1", "x2", "y1", "y2", "outp", "outn")
+
+
+def subcircuit_devices(path, name="int1_core"):
+    """Instance name, model and terminal nets of each device of one subcircuit, names in lower case."""
+    text = Path(path).read_text().lower()
+    found = re.search(rf"(?ms)^\.subckt\s+{name}\b.*?^\.ends", text)
+    if not found:
+        raise ModelError(f"{path}: no subcircuit {name}")
+    devices = {}
+    for line in re.sub(r"\n\+", " ", found.group(0)).splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0][0] not in "xmr":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0][0] == "r":
+            model, nodes = "r", nodes[:2]
+        elif words[0][0] == "m":
+            model, nodes = nodes[4], nodes[:4]
+        else:
+            model, nodes = nodes[-1], nodes[:-1]
+        devices[words[0]] = (model, nodes)
+    return devices
+
+
+def unchopped_devices(devices):
+    """Devices after the output choppers, whose flicker noise is not chopped.
+
+    A transistor counts when a drain or its gate lies on X1, X2, Y1, Y2, OUTP
+    or OUTN, unless it is a chopper switch between those nets and DP1, DP2,
+    DN1 or DN2. Extraction does not keep drain and source apart, so both
+    diffusions are read. A resistor counts when its chain of segments reaches
+    one of those nets, because extraction splits a resistor into segments
+    joined by nets that nothing else touches.
+    """
+    transistors = {name: nodes for name, (model, nodes) in devices.items() if "fet" in model}
+    resistors = {name: nodes[:2] for name, (model, nodes) in devices.items() if model == "r" or "res_" in model}
+    unchopped = set(UNCHOPPED_NETS)
+    switches = {name for name, nodes in transistors.items()
+                if {nodes[0], nodes[2]} & set(CHOPPED_NETS) and {nodes[0], nodes[2]} & unchopped}
+    if not switches:
+        raise ModelError("int1_core has no output chopper switch between DP1, DP2, DN1, DN2 and X1, X2, Y1, Y2")
+    after = {name for name, nodes in transistors.items()
+             if name not in switches and {nodes[0], nodes[1], nodes[2]} & unchopped}
+
+    # nets that only resistor segments touch join one chain
+    touched = {}
+    for name, (model, nodes) in devices.items():
+        for net in nodes:
+            touched.setdefault(net, set()).add(name)
+    inner = {net for net, names in touched.items() if names <= set(resistors) and len(names) == 2}
+    reached = set(unchopped)
+    grown = True
+    while grown:
+        grown = False
+        for name, nodes in resistors.items():
+            if name not in after and set(nodes) & reached:
+                after.add(name)
+                new = set(nodes) & inner - reached
+                reached |= new
+                grown = True
+    if not any(name in transistors for name in after):
+        raise ModelError("int1_core has no transistor after its output choppers")
+    return after
+
+
 def int1_noise_analyses(temperatures):
+    """.noise at each temperature and chopper phase. The summary count makes ngspice
+    keep each device's contribution, and the spectrum is the first of the two plots."""
     lines = []
+    low, high = NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]
     for celsius in temperatures:
         lines.append(f"option temp={celsius:g}")
         for phase in (1, 2):
-            high, low = ("supply", "0") if phase == 1 else ("0", "supply")
-            lines += [f"alter vph1 dc={high}", f"alter vph1b dc={low}", f"alter vph2 dc={low}", f"alter vph2b dc={high}",
-                      "noise v(outp, outn) vsignal lin 1 1k 1k 1", f"write int1_noise_{phase}_{celsius:g}.raw all",
-                      "destroy all"]
+            level_high, level_low = ("supply", "0") if phase == 1 else ("0", "supply")
+            lines += [f"alter vph1 dc={level_high}", f"alter vph1b dc={level_low}", f"alter vph2 dc={level_low}",
+                      f"alter vph2b dc={level_high}",
+                      f"noise v(outp, outn) vsignal dec 1 {low:g} {high:g} 1", "setplot noise1",
+                      f"write int1_noise_{phase}_{celsius:g}.raw all", "destroy all"]
     return "\n".join(lines)
 
 
-def int1_white_density(vectors):
-    """int1's own input-referred white noise, V^2/Hz.
+def core_instance(name):
+    """The int1_core instance of a .noise contribution, or None for another block's."""
+    found = re.match(r"onoise(?:\.m|_r)\.xcore\.([^.]+?)(?=[._]|$)", name)
+    return found.group(1) if found else None
 
-    The thermal and shot contributions of the core and the bias cell are
-    summed at the output and referred to the input by the gain from the
-    series source, flicker terms left out, because chopping moves them to
-    the clock.
+
+def int1_noise_density(vectors, devices, unchopped):
+    """int1's own input-referred noise: the white density at the last point and the
+    flicker density of the devices after the output choppers at every point, V^2/Hz.
+
+    The contributions of the core and the bias cell are summed at the output
+    and referred to the input by the gain from the series source at each
+    point. devices are the core's, by instance, and unchopped those after
+    the output choppers. The flicker terms of every other device are left
+    out, because chopping moves them to the clock, and their thermal noise
+    stays.
     """
-    for name in ("onoise_spectrum", "inoise_spectrum"):
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
         if name not in vectors:
             raise ModelError(f"the int1 .noise wrote no {name}")
-    gain = float(vectors["onoise_spectrum"][0] / vectors["inoise_spectrum"][0])
-    if not gain > 0:
+    frequency = vectors["frequency"]
+    if len(frequency) != len(NOISE_FREQUENCIES) or not np.allclose(frequency, NOISE_FREQUENCIES, rtol=1e-6):
+        ran = ", ".join(f"{value:g}" for value in frequency)
+        wanted = ", ".join(f"{value:g}" for value in NOISE_FREQUENCIES)
+        raise ModelError(f"the int1 .noise ran at {ran} Hz, not at {wanted} Hz")
+    gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+    if not np.all(gain > 0):
         raise ModelError("the int1 .noise has no gain")
-    totals, parts = device_totals(vectors)
-    own = [name for name in totals if ".xcore." in name or ".xbias." in name]
-    if not own:
+    names = [name for name in vectors if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    present = set(names)
+    own = [name for name in names if ".xcore." in name or ".xbias." in name]
+    if not any(core_instance(name) for name in own):
         raise ModelError("the int1 .noise lists no contribution of the core")
-    flicker = [name for name in parts if name.endswith("1overf") and (".xcore." in name or ".xbias." in name)]
-    white = sum(totals[name] ** 2 for name in own) - sum(parts[name] ** 2 for name in flicker)
+
+    # ngspice lists a device's total, then its parts named by the total and a suffix
+    totals = [name for name in own if name.rsplit(".", 1)[0] not in present and name.rsplit("_", 1)[0] not in present]
+    flicker = [name for name in own if name.endswith("1overf") and name not in totals]
+    white = sum(vectors[name][-1] ** 2 for name in totals) - sum(vectors[name][-1] ** 2 for name in flicker)
     if not white > 0:
         raise ModelError("the int1 .noise leaves no white noise")
-    return white / gain ** 2
+
+    unknown = sorted({core_instance(name) for name in own} - {None} - set(devices))
+    if unknown:
+        raise ModelError(f"the int1 .noise lists core devices that the netlist lacks: {', '.join(unknown[:5])}")
+    kept = [name for name in flicker if core_instance(name) in unchopped]
+    if not kept:
+        raise ModelError("the int1 .noise lists no flicker of the devices after the output choppers")
+    density = sum(vectors[name] ** 2 for name in kept)
+    return float(white / gain[-1] ** 2), density / gain ** 2
 
 
 def simulate_int1_noise(corner):
+    """White density and flicker densities of int1 at each temperature, both phases averaged."""
+    devices = subcircuit_devices(corner["netlist"])
+    unchopped = unchopped_devices(devices)
     run_deck(corner, "int1_noise.sp", "int1_noise", {"analyses": int1_noise_analyses(TEMPERATURES)})
     folder = corner["folder"] / "blocks"
-    return [float(np.mean([int1_white_density(raw_ascii(folder / f"int1_noise_{phase}_{celsius:g}.raw"))
-                           for phase in (1, 2)])) for celsius in TEMPERATURES]
+    white, flicker = [], []
+    for celsius in TEMPERATURES:
+        phases = [int1_noise_density(raw_ascii(folder / f"int1_noise_{phase}_{celsius:g}.raw"), devices, unchopped)
+                  for phase in (1, 2)]
+        white.append(float(np.mean([phase[0] for phase in phases])))
+        flicker.append([float(value) for value in np.mean([phase[1] for phase in phases], axis=0)])
+    return white, flicker
 
 
 # offset samples
@@ -738,7 +831,7 @@ def simulate(environment, workers=1):
     jobs += [(offset_sample, (corner, seed)) for seed in OFFSET_SEEDS]
     jobs += [(simulate_edge, (corner, celsius, mu)) for celsius in TEMPERATURES for mu in EDGE_PATTERNS]
     results = run_decks(jobs, workers)
-    (bridge, supplies), (transfers, held), int1_noise, bridge_density = results[:4]
+    (bridge, supplies), (transfers, held), (int1_noise, int1_flicker), bridge_density = results[:4]
     gains = results[4:4 + len(TEMPERATURES)]
     samples = results[4 + len(TEMPERATURES):4 + len(TEMPERATURES) + len(OFFSET_SEEDS)]
     edges = results[4 + len(TEMPERATURES) + len(OFFSET_SEEDS):]
@@ -756,6 +849,7 @@ def simulate(environment, workers=1):
             "gain_db": gains,
             "gain_held_db": held,
             "noise_density": int1_noise,
+            "flicker": {"frequency": list(NOISE_FREQUENCIES), "density": int1_flicker},
             "offset_samples": [[sample[index] for sample in samples] for index in range(len(TEMPERATURES))],
             "offset_seeds": list(OFFSET_SEEDS),
             "edge_charge": {"mu": mus, "pair": [edges[index * len(mus):(index + 1) * len(mus)]
@@ -780,6 +874,8 @@ def scalar_figures(blocks):
                             ("rdac", blocks["bridge"]["rdac"][index]), ("rswitch", blocks["bridge"]["rswitch"][index]),
                             ("int1_gain_db", int1["gain_db"][index]),
                             ("int1_noise_nv", math.sqrt(int1["noise_density"][index]) * 1e9),
+                            ("int1_flicker_nv_10hz", math.sqrt(np.interp(
+                                10.0, int1["flicker"]["frequency"], int1["flicker"]["density"][index])) * 1e9),
                             ("bridge_noise_nv", math.sqrt(blocks["bridge_noise_density"][index]) * 1e9),
                             ("offset_worst_uv", max(abs(value) for value in int1["offset_samples"][index]) * 1e6)):
             lines.append(f"{name}_{tag} = {value:.6g}")

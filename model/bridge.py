@@ -165,6 +165,14 @@ class Blocks:
         self.gain_db = Quadratic(self.temperatures, numbers(blocks, "int1.gain_db", (count,), True))
         self.int1_noise = Quadratic(self.temperatures, numbers(blocks, "int1.noise_density", (count,), True))
         self.bridge_noise = Quadratic(self.temperatures, numbers(blocks, "bridge_noise_density", (count,), True))
+
+        # flicker of the devices after int1's output choppers, quadratic in its logarithm
+        self.flicker_frequencies = numbers(blocks, "int1.flicker.frequency", positive=True)
+        if self.flicker_frequencies.ndim != 1 or len(self.flicker_frequencies) < 2 \
+                or np.any(np.diff(self.flicker_frequencies) <= 0):
+            raise ModelError("blocks: int1.flicker.frequency must be one rising list of two values at least")
+        flicker = numbers(blocks, "int1.flicker.density", (count, len(self.flicker_frequencies)), True)
+        self.log_flicker = Quadratic(self.temperatures, np.log(flicker))
         offsets = numbers(blocks, "int1.offset_samples")
         if offsets.ndim != 2 or offsets.shape[0] != count or offsets.shape[1] < 1:
             raise ModelError("blocks: int1.offset_samples must hold the same samples at every temperature")
@@ -223,6 +231,10 @@ class Blocks:
         tables = [np.interp(grid, current, voltage) - np.interp(0.0, current, voltage)
                   for current, voltage in curves]
         return grid, np.array(tables)
+
+    def int1_flicker(self, celsius):
+        """int1's flicker density at the flicker frequencies, one row a temperature (V^2/Hz)."""
+        return np.exp(self.log_flicker(celsius))
 
     def resistances(self, celsius, reading):
         """Rp, Rn, Rdac at each temperature, as simulated or with the card factor."""

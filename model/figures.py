@@ -88,7 +88,7 @@ def lanes(blocks, reading, celsius, resistances, vdd, samples, streams, offsets=
     rise, fall = rise * vdd / blocks.vdd, fall * vdd / blocks.vdd
     return dict(bridge=bridge.bridge_current(rp, rn, vdd), dac=bridge.dac_current(rdac, vdd),
                 conductance=conductance, offset=offsets, gain=10 ** (blocks.gain_db(celsius) / 20),
-                sigma=clock_sigma(density), edge_rise=rise, edge_fall=fall,
+                sigma=clock_sigma(density), flicker=blocks.int1_flicker(celsius), edge_rise=rise, edge_fall=fall,
                 table=blocks.transfer(celsius), stream=streams)
 
 
@@ -96,7 +96,8 @@ def join(parts, blocks):
     """One set of loop lanes from the parts."""
     keys = parts[0].keys()
     joined = {key: np.concatenate([np.atleast_1d(part[key]) for part in parts]) for key in keys}
-    return loop.Lanes(currents=blocks.transfer_currents, int2_gain=blocks.int2_gain,
+    return loop.Lanes(currents=blocks.transfer_currents, flicker_frequencies=blocks.flicker_frequencies,
+                      int2_gain=blocks.int2_gain,
                       weight_int1=blocks.weight_int1, period=bridge.PERIOD, c1=bridge.C1, **joined)
 
 
@@ -109,8 +110,8 @@ def fit_residual(ideal, reading):
 def evaluate(blocks, temperatures=None, count=CONVERSIONS, seed=SEED, noise=1.0, offsets=None):
     """Run the loop for both readings and take the figures.
 
-    Without temperatures each reading takes its own grid. noise scales both
-    noise densities (0 runs the loop noise-free). offsets, if given, replaces
+    Without temperatures each reading takes its own grid. noise scales every
+    noise density (0 runs the loop noise-free). offsets, if given, replaces
     the offset samples by one curve of V(A) - V(B) at the given temperatures.
     """
     if temperatures is None and offsets is not None:
@@ -150,6 +151,7 @@ def evaluate(blocks, temperatures=None, count=CONVERSIONS, seed=SEED, noise=1.0,
         streams += samples
     joined = join(parts, blocks)
     joined.sigma = joined.sigma * np.sqrt(noise)
+    joined.flicker = None if noise == 0 else joined.flicker * noise
 
     # loop and conversions
     result = loop.run(joined, clocks_for(count), seed)

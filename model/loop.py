@@ -9,6 +9,9 @@ from model.sinc2 import ModelError, average
 WEIGHT_INT2 = 1.0
 WEIGHT_INT1 = 1.5
 
+# flicker noise is drawn over this many times the run's length
+FLICKER_SPAN = 8
+
 
 def ideal_bitstream(mu, clocks, x1=0.0, x2=0.0):
     """Bits of the noise-free loop with an NRZ DAC, for an input mu in (0, 1).
@@ -41,12 +44,15 @@ class Lanes:
     differential gain, and the edge charges are the charge error in the
     direction of I(A) - I(B) of a rising and a falling D edge. The transfer
     table gives int1's virtual-ground voltage on the current grid, one row a
-    run. Runs with the same stream share their noise.
+    run. flicker holds each run's flicker density of V(A) - V(B) in V^2/Hz at
+    flicker_frequencies, one row a run. Runs with the same stream share their
+    noise.
     """
 
     def __init__(self, bridge, dac, conductance, offset=0.0, gain=np.inf, sigma=0.0,
                  edge_rise=0.0, edge_fall=0.0, currents=None, table=None, stream=None,
-                 int2_gain=1.0, weight_int1=WEIGHT_INT1, period=2e-6, c1=60e-12):
+                 int2_gain=1.0, weight_int1=WEIGHT_INT1, period=2e-6, c1=60e-12,
+                 flicker=None, flicker_frequencies=None):
         self.bridge = np.atleast_1d(np.asarray(bridge, dtype=float))
         count = len(self.bridge)
 
@@ -82,6 +88,19 @@ class Lanes:
         self.weight_int1 = spread(weight_int1)
         self.period = float(period)
         self.c1 = float(c1)
+
+        # flicker spectra, none by default
+        self.flicker_frequencies = None
+        self.flicker = None
+        if flicker is not None:
+            frequencies = np.asarray(flicker_frequencies, dtype=float)
+            if frequencies.ndim != 1 or len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+                raise ModelError("the flicker frequencies must be two rising positive values at least")
+            densities = np.broadcast_to(np.asarray(flicker, dtype=float), (count, len(frequencies))).copy()
+            if not np.all(np.isfinite(densities)) or np.any(densities <= 0):
+                raise ModelError("a flicker density is not positive")
+            self.flicker_frequencies = frequencies
+            self.flicker = densities
 
         # contraction of the virtual-ground iteration, G dV/dI
         slope = np.max(np.abs(np.diff(self.table, axis=1)), axis=1) / steps[0]
@@ -136,6 +155,40 @@ def edge_charge(decision, previous, rise, fall):
     return np.where(decision & ~previous, rise, 0.0) + np.where(previous & ~decision, fall, 0.0)
 
 
+def spectrum(points, densities, frequency):
+    """Density at each frequency, log-log between the points and continued by the end slopes."""
+    logs, values, where = np.log(points), np.log(densities), np.log(frequency)
+    low = (values[1] - values[0]) / (logs[1] - logs[0])
+    high = (values[-1] - values[-2]) / (logs[-1] - logs[-2])
+    inside = np.interp(where, logs, values)
+    below = values[0] + low * (where - logs[0])
+    above = values[-1] + high * (where - logs[-1])
+    return np.exp(np.where(where < logs[0], below, np.where(where > logs[-1], above, inside)))
+
+
+def flicker_noise(lanes, clocks, seed=1, span=FLICKER_SPAN):
+    """Flicker noise of V(A) - V(B) of every lane, one row a clock.
+
+    Each stream draws white noise over span times the run and each lane
+    shapes it by its own spectrum, so that the run also sees the drift of
+    frequencies below its own length. Only the first clocks are kept.
+    """
+    result = np.zeros((int(clocks), len(lanes)))
+    if lanes.flicker is None:
+        return result
+    length = span * int(clocks)
+    frequency = np.fft.rfftfreq(length, lanes.period)
+    generator = np.random.default_rng([seed, 1])
+    for stream in np.unique(lanes.stream):
+        drawn = np.fft.rfft(generator.standard_normal(length))
+        drawn[0] = 0.0
+        for lane in np.flatnonzero(lanes.stream == stream):
+            # white noise of variance S/2T has the one-sided density S
+            scale = np.sqrt(spectrum(lanes.flicker_frequencies, lanes.flicker[lane], frequency[1:]) / (2 * lanes.period))
+            result[:, lane] = np.fft.irfft(drawn * np.concatenate(([0.0], scale)), n=length)[:int(clocks)]
+    return result
+
+
 class Run:
     """Bits of parallel loop runs and the range of current they drew."""
 
@@ -152,7 +205,9 @@ def run(lanes, clocks, seed=1, block=2500):
     drive I_source = I_bridge + (2D - 1) I_dac, and the virtual grounds sit at
     v = V_offset + v_noise - y1/A + h(I), which takes G v from the current.
     int1 integrates I onto C1 and int2 integrates y1's ramp. The noise is the
-    mean of white noise over a clock, drawn from a fixed seed.
+    mean of white noise over a clock, drawn from a fixed seed, plus the
+    lanes' flicker noise, drawn from a second generator so that the white
+    draws do not depend on it.
     """
     if clocks < 1:
         raise ModelError("the loop needs at least one clock")
@@ -166,10 +221,11 @@ def run(lanes, clocks, seed=1, block=2500):
     lowest = np.full(count, np.inf)
     highest = np.full(count, -np.inf)
     inverse_gain = 1 / lanes.gain
+    flicker = flicker_noise(lanes, clocks, seed)
 
     for start in range(0, int(clocks), block):
         stop = min(start + block, int(clocks))
-        noise = generator.standard_normal((stop - start, streams))[:, lanes.stream] * lanes.sigma
+        noise = generator.standard_normal((stop - start, streams))[:, lanes.stream] * lanes.sigma + flicker[start:stop]
         for clock in range(start, stop):
             decision = comparator(y1, y2, lanes.weight_int1)
             if clock == 0:

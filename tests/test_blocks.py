@@ -225,10 +225,65 @@ def test_garbled_or_missing_sweep_fails(tmp_path):
 
 # noise
 
-def test_int1_white_noise_leaves_flicker_and_the_bench_out():
-    vectors = blocks.raw_ascii(CASES / "blocks_noise_raw.txt")
-    # (5e-7^2 - 4e-7^2 + 2e-7^2) over a gain of 100 squared
-    assert blocks.int1_white_density(vectors) == pytest.approx(1.3e-17)
+def test_devices_after_the_output_choppers_are_found_by_their_nets():
+    # the chopper switches X3 and X11 and the devices before them (X5, X7, X10) are left out
+    devices = blocks.subcircuit_devices(CASES / "blocks_int1_core.spice")
+    assert devices["x10"] == ("sky130_fd_pr__nfet_01v8_lvt", ["ds", "cms", "ct", "vss"])
+    assert devices["rfloat0"] == ("r", ["net_0_6_n13_63", "0"])
+    assert "cw0" not in devices
+    assert blocks.unchopped_devices(devices) == {"x0", "x1", "x4", "x6", "x8", "x9"}
+
+
+def test_core_without_output_choppers_fails():
+    devices = blocks.subcircuit_devices(CASES / "blocks_int1_core.spice")
+    for switch in ("x3", "x11"):
+        devices.pop(switch)
+    with pytest.raises(ModelError, match="chopper"):
+        blocks.unchopped_devices(devices)
+    with pytest.raises(ModelError, match="no subcircuit"):
+        blocks.subcircuit_devices(CASES / "blocks_int1_core.spice", "int1_nokit")
+
+
+def test_int1_noise_keeps_the_flicker_after_the_choppers_alone():
+    # after the choppers: X4 (flicker 2e-6, 1e-6, 3e-7, 1e-7 V/rtHz) and X0 (4e-7, 2e-7, 1e-7, 0),
+    # over a gain of 200 at 1 Hz and 100 above; X5 and the bias cell lose their flicker
+    devices = blocks.subcircuit_devices(CASES / "blocks_int1_core.spice")
+    vectors = blocks.raw_ascii(CASES / "blocks_noise_sweep_raw.txt")
+    white, flicker = blocks.int1_noise_density(vectors, devices, blocks.unchopped_devices(devices))
+    # thermal at 1 kHz: (3e-7^2 + 4e-7^2 + 1e-7^2 + 1e-7^2) / 100^2, the bench resistor left out
+    assert white == pytest.approx(2.7e-17)
+    assert flicker == pytest.approx([1.04e-16, 1.04e-16, 1e-17, 1e-18])
+
+    # a device moved before the choppers loses its flicker, one moved after keeps it
+    moved = {"x4": ("sky130_fd_pr__nfet_01v8_lvt", ["vss", "gp", "da", "vss"]),
+             "x5": ("sky130_fd_pr__nfet_01v8_lvt", ["y2", "vbnab", "x2", "vss"])}
+    changed = dict(devices, **moved)
+    unchopped = blocks.unchopped_devices(changed)
+    assert "x4" not in unchopped and "x5" in unchopped
+    white, flicker = blocks.int1_noise_density(vectors, changed, unchopped)
+    assert white == pytest.approx(2.7e-17)
+    assert flicker == pytest.approx([(25e-10 + 1.6e-13) / 4e4, (1e-10 + 4e-14) / 1e4, (4e-12 + 1e-14) / 1e4, 1.6e-13 / 1e4])
+
+
+def test_int1_noise_of_an_unknown_device_or_at_other_frequencies_fails(tmp_path):
+    devices = blocks.subcircuit_devices(CASES / "blocks_int1_core.spice")
+    unchopped = blocks.unchopped_devices(devices)
+    vectors = blocks.raw_ascii(CASES / "blocks_noise_sweep_raw.txt")
+    with pytest.raises(ModelError, match="lacks"):
+        blocks.int1_noise_density(vectors, {name: devices[name] for name in devices if name != "x5"}, unchopped)
+    with pytest.raises(ModelError, match="not at"):
+        blocks.int1_noise_density(dict(vectors, frequency=vectors["frequency"] * 2), devices, unchopped)
+    with pytest.raises(ModelError, match="ran at 1000 Hz"):
+        blocks.int1_noise_density(blocks.raw_ascii(CASES / "blocks_noise_raw.txt"), devices, unchopped)
+    with pytest.raises(ModelError, match="after the output choppers"):
+        blocks.int1_noise_density(vectors, devices, {"x1", "x6"})
+
+
+def test_noise_analyses_write_the_spectrum_at_the_flicker_points():
+    lines = blocks.int1_noise_analyses([27.0]).splitlines()
+    assert lines.count("noise v(outp, outn) vsignal dec 1 1 1000 1") == 2
+    assert lines.count("setplot noise1") == 2
+    assert lines.index("setplot noise1") == lines.index("noise v(outp, outn) vsignal dec 1 1 1000 1") + 1
 
 
 def test_truncated_raw_file_fails(tmp_path):

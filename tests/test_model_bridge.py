@@ -129,6 +129,11 @@ def broken(change):
     ("no gain", lambda data: data["int1"].pop("gain_db")),
     ("text in rn", lambda data: data["bridge"].__setitem__("rn", ["145k", 145e3, 145e3])),
     ("nan noise", lambda data: data["int1"].__setitem__("noise_density", [4e-16, float("nan"), 4e-16])),
+    ("no flicker", lambda data: data["int1"].pop("flicker")),
+    ("zero flicker", lambda data: data["int1"]["flicker"]["density"][1].__setitem__(2, 0.0)),
+    ("short flicker row", lambda data: data["int1"]["flicker"]["density"][0].pop()),
+    ("flicker frequencies falling", lambda data: data["int1"]["flicker"].__setitem__(
+        "frequency", [1000.0, 100.0, 10.0, 1.0])),
     ("two temperatures", lambda data: data.__setitem__("temperatures", [-40.0, 85.0])),
     ("range not spanned", lambda data: data.__setitem__("temperatures", [-20.0, 27.0, 85.0])),
     ("short offsets", lambda data: data["int1"]["offset_samples"].pop()),

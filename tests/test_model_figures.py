@@ -122,6 +122,8 @@ def scaled(data, name, factor):
         data["bridge_noise_density"] = [factor * value for value in data["bridge_noise_density"]]
     else:
         data["int1"]["noise_density"] = [factor * value for value in data["int1"]["noise_density"]]
+        data["int1"]["flicker"]["density"] = [[factor * value for value in row]
+                                              for row in data["int1"]["flicker"]["density"]]
     return data
 
 

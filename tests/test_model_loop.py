@@ -146,3 +146,74 @@ def test_average_for_currents_matches_the_resistances():
     with pytest.raises(ModelError):
         loop.average_for_currents(low, high, 1 / 53.5e3)
 
+
+
+# flicker noise
+
+def flicker_lanes(densities, streams):
+    count = len(streams)
+    return loop.Lanes(np.zeros(count), 1e-6, 1e-5, flicker=densities, flicker_frequencies=[1.0, 10.0, 100.0, 1000.0],
+                      stream=streams)
+
+
+def band_density(noise, period, low, high):
+    """Mean one-sided periodogram of each column between two frequencies (V^2/Hz)."""
+    spectrum = np.abs(np.fft.rfft(noise, axis=0)) ** 2 * 2 * period / len(noise)
+    frequency = np.fft.rfftfreq(len(noise), period)
+    inside = (frequency >= low) & (frequency < high)
+    return spectrum[inside].mean(axis=0), frequency[inside]
+
+
+def test_flicker_noise_follows_its_spectrum():
+    # 1/f at 1e-14 V^2/Hz at 1 Hz in one lane, 1/f^1.2 four times higher in the other
+    print("flicker noise of two lanes against their spectra")
+    points = np.array([1.0, 10.0, 100.0, 1000.0])
+    first = 1e-14 / points
+    second = 4e-14 / points ** 1.2
+    lanes = flicker_lanes([first, second], [0, 1])
+    noise = loop.flicker_noise(lanes, 200000, seed=3)
+    for low, high in ((20.0, 40.0), (200.0, 400.0), (2000.0, 4000.0)):
+        measured, frequency = band_density(noise, lanes.period, low, high)
+        expected = [np.mean(1e-14 / frequency), np.mean(4e-14 / frequency ** 1.2)]
+        print(f"{low:g} to {high:g} Hz: {measured} against {expected} V^2/Hz")
+        assert measured == pytest.approx(expected, rel=0.15)
+
+
+def test_flicker_noise_is_shared_by_a_stream_and_free_of_the_white_draws():
+    print("flicker noise of lanes on one stream, and the white noise without flicker")
+    density = 1e-14 / np.array([1.0, 10.0, 100.0, 1000.0])
+    noise = loop.flicker_noise(flicker_lanes([density, density, density], [0, 0, 1]), 5000, seed=2)
+    assert np.array_equal(noise[:, 0], noise[:, 1])
+    assert not np.allclose(noise[:, 0], noise[:, 2])
+    assert np.all(loop.flicker_noise(loop.Lanes(0.0, 1e-6, 1e-5), 100) == 0)
+
+    # flicker at a tiny density leaves the bits of the white-noise run
+    plain = ideal_lane(R0, 150e3, sigma=1e-4)
+    tiny = ideal_lane(R0, 150e3, sigma=1e-4, flicker=1e-40 * density, flicker_frequencies=[1.0, 10.0, 100.0, 1000.0])
+    assert np.array_equal(loop.run(plain, 3000, seed=4).bits, loop.run(tiny, 3000, seed=4).bits)
+
+
+def test_flicker_noise_moves_the_loop_average():
+    # 1e-6 V^2/Hz at 1 Hz, about 1 mV between 20 ms windows, moves mu by (2k + 1)/(2 VDD) per volt
+    print("a loop with strong flicker noise against its own flicker")
+    density = 1e-6 / np.array([1.0, 10.0, 100.0, 1000.0])
+    lane = ideal_lane(R0, 150e3, flicker=density, flicker_frequencies=[1.0, 10.0, 100.0, 1000.0])
+    clocks = 100000
+    bits = loop.run(lane, clocks, seed=5).bits[:, 0].astype(float)
+    flicker = loop.flicker_noise(lane, clocks, seed=5)[:, 0]
+    gain = bridge.offset_gain(R0, 150e3, RDAC, VDD)
+    window = 10000
+    averages = bits[:clocks // window * window].reshape(-1, window).mean(axis=1)
+    expected = bridge.ideal_mu(R0, 150e3, RDAC) + gain * flicker[:clocks // window * window].reshape(-1, window).mean(axis=1)
+    print(f"averages {averages} against {expected}")
+    assert np.std(expected) > 5e-4
+    assert averages == pytest.approx(expected, abs=2e-4)
+
+
+def test_flicker_of_a_bad_spectrum_fails():
+    with pytest.raises(ModelError):
+        flicker_lanes([[1e-14, 1e-15, 0.0, 1e-17]], [0])
+    with pytest.raises(ModelError):
+        loop.Lanes(0.0, 1e-6, 1e-5, flicker=[1e-14, 1e-15], flicker_frequencies=[10.0, 1.0])
+    with pytest.raises(ModelError):
+        loop.Lanes(0.0, 1e-6, 1e-5, flicker=[1e-14, np.nan], flicker_frequencies=[1.0, 10.0])
