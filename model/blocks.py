@@ -541,7 +541,8 @@ def subcircuit_devices(path, name="int1_core"):
         raise ModelError(f"{path}: no subcircuit {name}")
     devices = {}
     for line in re.sub(r"\n\+", " ", found.group(0)).splitlines()[1:-1]:
-        words = line.split()
+        # quoted and braced parameter values can hold spaces
+        words = re.sub(r"'[^']*'|\{[^}]*\}", "0", line).split()
         if not words or words[0][0] not in "xmr":
             continue
         nodes = [word for word in words[1:] if "=" not in word]

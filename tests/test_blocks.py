@@ -231,7 +231,8 @@ def test_devices_after_the_output_choppers_are_found_by_their_nets():
     assert devices["x10"] == ("sky130_fd_pr__nfet_01v8_lvt", ["ds", "cms", "ct", "vss"])
     assert devices["rfloat0"] == ("r", ["net_0_6_n13_63", "0"])
     assert "cw0" not in devices
-    assert blocks.unchopped_devices(devices) == {"x0", "x1", "x4", "x6", "x8", "x9"}
+    assert devices["x12"] == ("sky130_fd_pr__pfet_01v8", ["x2", "ena", "vdd", "vdd"])
+    assert blocks.unchopped_devices(devices) == {"x0", "x1", "x4", "x6", "x8", "x9", "x12"}
 
 
 def test_core_without_output_choppers_fails():

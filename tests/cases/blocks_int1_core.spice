@@ -13,6 +13,7 @@ X9 net_n67_875_n39_76 cms VSS sky130_fd_pr__res_high_po_0p35 l=34
 X10 ds cms
 + ct VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=4 l=1
 X11 y1 PH2 dn2 VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.15
+X12 x2 ENA VDD VDD sky130_fd_pr__pfet_01v8 ad='int((nf+1)/2) * W/nf * 0.29' w=0.42 l=0.15
 Rfloat0 net_0_6_n13_63 0 1e15
 Cw0 ENA IREF 8.8922e-16
 .ends
