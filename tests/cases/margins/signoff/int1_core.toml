@@ -1,1 +1,1 @@
-include = "signoff/int1_core.limits.toml"
+include = "signoff/int1_core_trimmed_limits.toml"

@@ -1,1 +1,1 @@
-include = "signoff/sorbit.limits.toml"
+include = "signoff/sorbit_trimmed_limits.toml"
