@@ -23,4 +23,4 @@ In model bench runs on the extracted core, the flicker after the choppers reads 
 | fast_hot | 1.152 / 0.431 mK | 1.111 / 0.427 mK | /work/runs/model/d5/before_fast_hot, after_fast_hot |
 | tt | 1.552 / 0.386 mK | 1.575 / 0.381 mK | /work/runs/model/d5/before_tt, after_tt |
 
-The runs were `signoff sim signoff/sorbit.toml model --corner fast_hot -j 1` and the same at tt (2.5 to 2.8 CPU minutes each). The changes are within the spread of one seed of 30 conversions, because the flicker adds a few percent to the noise power in the band. Six seeds of the fast_hot blocks at 85 C read 1.187 mK (simulated) and 0.440 mK (card) without the flicker and 1.218 and 0.432 mK with it, and ten times the flicker reads 1.322 and 0.466 mK.
+The runs were `signoff sim signoff/sorbit.toml model --corner fast_hot -j 1` and the same at tt (2.5 to 2.8 CPU minutes each). The changes are within the spread of one seed of 30 conversions, because the flicker is small against the white noise in the band. Six seeds of the fast_hot blocks at 85 C read 1.187 mK (simulated) and 0.440 mK (card) without the flicker and 1.218 and 0.432 mK with it, and ten times the flicker reads 1.322 and 0.466 mK.
