@@ -1,0 +1,1 @@
+include = "signoff/sorbit_trimmed_limits.toml"
