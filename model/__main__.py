@@ -96,7 +96,13 @@ def main(argv):
             print(f"model: {reading} reading, by temperature: resolution "
                   + " ".join(f"{value:.3g}" for value in table["resolution_by_temperature"])
                   + " mK, worst fit residual " + " ".join(f"{value:.3g}" for value in worst) + " mK", flush=True)
+        pairs = figures.edge_pairs(data)
+        for celsius, row in zip(blocks.temperatures, pairs):
+            print(f"model: edge charge of a pair at {celsius:g} C: "
+                  + ", ".join(f"{1e15 * charge:.3g} fC at mu = {mu:g}" for mu, charge in zip(blocks.edge_mu, row)),
+                  flush=True)
         lines = figures.printed(result)
+        lines["edge_charge_max_fc"] = figures.largest_edge_charge_fc(pairs)
         if args.curves or "SIGNOFF_DIR" in os.environ:
             write_curves(result, args.curves or os.path.join(os.environ["SIGNOFF_DIR"], "curves.json"))
     except ModelError as error:

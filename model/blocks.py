@@ -254,7 +254,9 @@ def raw_ascii(path):
 
 # bridge
 
-XHIGH_NODES = [f"xbridge.{resistor}.{end}" for resistor in ("xrna", "xrnb", "xrda", "xrdb") for end in ("t1", "t2")]
+# xhigh_po bodies of the bridge cell, each DAC resistor in two halves
+XHIGH_BODIES = ("xrna", "xrnb", "xrda1", "xrda2", "xrdb1", "xrdb2")
+XHIGH_NODES = [f"xbridge.{resistor}.{end}" for resistor in XHIGH_BODIES for end in ("t1", "t2")]
 
 
 def bridge_analyses(supplies, temperatures):
@@ -273,7 +275,7 @@ def bridge_analyses(supplies, temperatures):
                                      ("irpa", "@r.xbridge.xrpa.rsky130_fd_pr__res_generic_po[i]"),
                                      ("irpb", "@r.xbridge.xrpb.rsky130_fd_pr__res_generic_po[i]"),
                                      ("irna", "@r.xbridge.xrna.rend1[i]"), ("irnb", "@r.xbridge.xrnb.rend1[i]"),
-                                     ("irda", "@r.xbridge.xrda.rend1[i]"), ("irdb", "@r.xbridge.xrdb.rend1[i]")):
+                                     ("irda", "@r.xbridge.xrda2.rend1[i]"), ("irdb", "@r.xbridge.xrdb2.rend1[i]")):
                     lines += [f"let value = {vector}", f'echo "{name} = $&value"']
     return "\n".join(lines)
 
@@ -501,7 +503,7 @@ def body_analyses(bodies, output):
 
 BRIDGE_BODIES = {
     f"r.xbridge.{resistor}.rbody": (f"ibody_{resistor[1:]}", f"@r.xbridge.{resistor}.rend1[i]")
-    for resistor in ("xrna", "xrnb", "xrda", "xrdb")
+    for resistor in XHIGH_BODIES
 }
 
 

@@ -207,6 +207,27 @@ def evaluate(blocks, temperatures=None, count=CONVERSIONS, seed=SEED, noise=1.0,
     return figures
 
 
+def edge_pairs(data):
+    """Charge on C1 of a rising plus a falling D edge, by temperature and mu, from a block dict (C)."""
+    edges = bridge.field(data, "int1.edge_charge")
+    if isinstance(edges, dict) and ("rise" in edges or "fall" in edges):
+        return bridge.numbers(data, "int1.edge_charge.rise") + bridge.numbers(data, "int1.edge_charge.fall")
+    return bridge.numbers(data, "int1.edge_charge.pair")
+
+
+def largest_edge_charge_fc(pairs):
+    """Largest magnitude of the edge charge of a pair over every temperature and mu (fC)."""
+    try:
+        charges = np.asarray(pairs, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"the edge charges are not numbers: {str(pairs)[:60]}") from None
+    if charges.ndim != 2 or charges.size == 0:
+        raise ModelError(f"the edge charges must be a table of temperatures by mu, not shape {charges.shape}")
+    if not np.all(np.isfinite(charges)):
+        raise ModelError("an edge charge is not finite")
+    return float(np.max(np.abs(charges))) * 1e15
+
+
 # the worse of the two readings for each printed row
 WORSE = {"resolution_mk": max, "readout_error_mk": max, "mu_min": min, "mu_max": max,
          "supply_sensitivity_mk_per_v": max}

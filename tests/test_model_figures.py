@@ -206,6 +206,51 @@ def test_printed_refuses_a_figure_that_is_not_finite():
         figures.printed(readings((float("nan"), 3.0, 0.46, 0.54, 10.0), (0.2, 5.0, 0.33, 0.63, 2.0)))
 
 
+def test_largest_edge_charge_of_a_known_table():
+    print("largest edge charge of a pair, in fC")
+    assert figures.largest_edge_charge_fc([[0.1e-15, 0.25e-15], [0.05e-15, 0.2e-15]]) == pytest.approx(0.25)
+
+
+def test_largest_edge_charge_in_either_order():
+    print("largest edge charge with unequal values in both orders")
+    assert figures.largest_edge_charge_fc([[0.3e-15, 1.7e-15]]) == pytest.approx(1.7)
+    assert figures.largest_edge_charge_fc([[1.7e-15, 0.3e-15]]) == pytest.approx(1.7)
+    assert figures.largest_edge_charge_fc([[0.3e-15], [1.7e-15]]) == pytest.approx(1.7)
+    assert figures.largest_edge_charge_fc([[1.7e-15], [0.3e-15]]) == pytest.approx(1.7)
+
+
+def test_largest_edge_charge_takes_the_magnitude():
+    print("largest edge charge of negative values")
+    assert figures.largest_edge_charge_fc([[-2.5e-15, 1.0e-15], [0.5e-15, -0.1e-15]]) == pytest.approx(2.5)
+    assert figures.largest_edge_charge_fc([[-0.2e-15, -0.4e-15]]) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("pairs", [[], [[]], [0.1e-15, 0.2e-15], [[0.1e-15, "0.2e-l5"]], [[0.1e-15, None]],
+                                   [[0.1e-15, float("nan")]], "edge"])
+def test_missing_or_garbled_edge_charge_fails(pairs):
+    print(f"largest edge charge of {pairs!r}")
+    with pytest.raises(ModelError):
+        figures.largest_edge_charge_fc(pairs)
+
+
+def test_edge_pairs_add_rise_and_fall():
+    print("edge charge of a pair from the rising and falling edges")
+    data = {"int1": {"edge_charge": {"mu": [0.5], "rise": [[1e-15]], "fall": [[-3e-15]]}}}
+    assert figures.largest_edge_charge_fc(figures.edge_pairs(data)) == pytest.approx(2.0)
+    with pytest.raises(ModelError):
+        figures.edge_pairs({"int1": {"edge_charge": {"mu": [0.5]}}})
+
+
+def test_bench_prints_the_largest_edge_charge(capsys):
+    print("the command bench prints the largest edge charge of the case")
+    data = case()
+    expected = 1e15 * np.max(np.abs(data["int1"]["edge_charge"]["pair"]))
+    assert main(["--blocks", CASE, "--conversions", "2"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("edge_charge_max_fc = ")]
+    assert len(lines) == 1
+    assert float(lines[0].split("=")[1]) == pytest.approx(expected, rel=1e-5)
+
+
 def test_bench_prints_every_figure(capsys):
     print("the command bench on the hand-written case")
     assert main(["--blocks", CASE, "--conversions", "2"]) == 0

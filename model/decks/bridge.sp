@@ -23,7 +23,7 @@ xbridge vdd 0 enb d db a b bridge
 set num_threads=1
 set noaskquit
 save all @r.xbridge.xrpa.rsky130_fd_pr__res_generic_po[i] @r.xbridge.xrpb.rsky130_fd_pr__res_generic_po[i]
-+ @r.xbridge.xrna.rend1[i] @r.xbridge.xrnb.rend1[i] @r.xbridge.xrda.rend1[i] @r.xbridge.xrdb.rend1[i]
++ @r.xbridge.xrna.rend1[i] @r.xbridge.xrnb.rend1[i] @r.xbridge.xrda2.rend1[i] @r.xbridge.xrdb2.rend1[i]
 
 $analyses
 .endc

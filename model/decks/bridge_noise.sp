@@ -23,8 +23,10 @@ xbridge vdd 0 enb d db a b bridge
 * a current source across each xhigh_po body, for its transfer to A - B
 ibody_rna xbridge.xrna.t1 xbridge.xrna.t2 dc 0 ac 0
 ibody_rnb xbridge.xrnb.t1 xbridge.xrnb.t2 dc 0 ac 0
-ibody_rda xbridge.xrda.t1 xbridge.xrda.t2 dc 0 ac 0
-ibody_rdb xbridge.xrdb.t1 xbridge.xrdb.t2 dc 0 ac 0
+ibody_rda1 xbridge.xrda1.t1 xbridge.xrda1.t2 dc 0 ac 0
+ibody_rda2 xbridge.xrda2.t1 xbridge.xrda2.t2 dc 0 ac 0
+ibody_rdb1 xbridge.xrdb1.t1 xbridge.xrdb1.t2 dc 0 ac 0
+ibody_rdb2 xbridge.xrdb2.t1 xbridge.xrdb2.t2 dc 0 ac 0
 
 * input of the .noise analysis, tied to nothing
 vdummy dummy 0 dc 0 ac 1
