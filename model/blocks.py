@@ -43,15 +43,20 @@ HELD_SPAN = 100e-6
 OFFSET_SEEDS = (1, 2, 3)
 BRIDGE_OHMS = 53.5e3
 
-# DAC edge patterns: equal duty, different numbers of rising-plus-falling pairs
+# DAC edge patterns: equal duty, different numbers of rising-plus-falling pairs.
+# Both patterns put their ones at the same mean position, so that int1's
+# output has the same mean over both windows and its finite gain leaks the
+# same charge in each. The first pattern runs again after the second, and the
+# second window is compared with the mean of the two others, which removes
+# the drift that the bench bridge's residual imbalance gives the output.
 EDGE_PATTERNS = {
-    0.25: ("11000000", "10001000"),
-    0.5: ("1100", "1010"),
-    0.75: ("11111100", "11101110"),
+    0.25: ("00110000", "01001000"),
+    0.5: ("00111100", "01100110"),
+    0.75: ("11001111", "10110111"),
 }
 # Clocks before the first window, at the patterns' duty and ending on their
 # last bit, so that the windows start near int1's starting output difference
-EDGE_LEAD = {0.25: "1000", 0.5: "10", 0.75: "1110"}
+EDGE_LEAD = {0.25: "1000", 0.5: "10", 0.75: "0111"}
 SETTLED_VG = 5e-3
 EDGE_STEP = 100e-9
 # quiet start with CLK held low, settled within 10 us at slow_cold and -40 C
@@ -633,13 +638,17 @@ def edge_bits(mu):
     """The whole D sequence, and the clocks at which each window starts."""
     first, second = EDGE_PATTERNS[mu]
     lead = EDGE_LEAD[mu]
-    if first.count("1") != second.count("1") or first[0] != second[0] or len(first) != len(second):
-        raise ModelError(f"the edge patterns at mu = {mu} differ in duty, length or first bit")
+    if first.count("1") != second.count("1") or first[0] != second[0] or first[-1] != second[-1] \
+            or len(first) != len(second):
+        raise ModelError(f"the edge patterns at mu = {mu} differ in duty, length, first or last bit")
+    if sum(index for index, bit in enumerate(first) if bit == "1") != \
+            sum(index for index, bit in enumerate(second) if bit == "1"):
+        raise ModelError(f"the edge patterns at mu = {mu} put their ones at different mean positions")
     if lead.count("1") * len(first) != first.count("1") * len(lead) or lead[-1] != first[-1]:
         raise ModelError(f"the lead-in at mu = {mu} differs in duty or last bit from the patterns")
-    bits = lead + first + second + second[:1]
+    bits = lead + first + second + first + first[:1]
     start = len(lead)
-    return [int(bit) for bit in bits], (start, start + len(first), start + 2 * len(first))
+    return [int(bit) for bit in bits], tuple(start + index * len(first) for index in range(4))
 
 
 def pairs(pattern):
@@ -676,8 +685,9 @@ def simulate_edge(corner, celsius, mu):
     lines += [f"meas tran q_first find q at={boundaries[0]:.9g}", "let q_window = q - q_first"]
     for index, when in enumerate(boundaries):
         lines.append(f"meas tran q{index} find q_window at={when:.9g}")
-    lines += ["let window_a = q1 - q0", "let window_b = q2 - q1", "let window_difference = window_b - window_a",
-              'echo "window_a = $&window_a"', 'echo "window_b = $&window_b"',
+    lines += ["let window_a = q1 - q0", "let window_b = q2 - q1", "let window_c = q3 - q2",
+              "let window_difference = window_b - (window_a + window_c)/2",
+              'echo "window_a = $&window_a"', 'echo "window_b = $&window_b"', 'echo "window_c = $&window_c"',
               'echo "window_difference = $&window_difference"']
 
     # A - B over each of the two clocks before the first window, a few mV once settled
@@ -700,13 +710,18 @@ def simulate_edge(corner, celsius, mu):
 
 
 def edge_charge(text, vdd, extra_pairs):
-    """Net charge error on C1 of one rising plus one falling D edge (C)."""
+    """Net charge error on C1 of one rising plus one falling D edge (C).
+
+    The second window is compared with the mean of the first pattern's two windows around it.
+    """
     first = printed_once(text, "window_a", 1)[0]
     second = printed_once(text, "window_b", 1)[0]
+    again = printed_once(text, "window_c", 1)[0]
     difference = printed_once(text, "window_difference", 1)[0]
-    if abs(difference - (second - first)) > 3e-5 * max(abs(first), abs(second)) + 1e-20:
-        raise ModelError(f"the window charges {first:g} and {second:g} C do not differ by {difference:g} C")
-    outputs = [printed_once(text, f"vod_{index}", 1)[0] for index in range(3)]
+    expected = second - (first + again) / 2
+    if abs(difference - expected) > 3e-5 * max(abs(first), abs(second), abs(again)) + 1e-20:
+        raise ModelError(f"the window charges {first:g}, {second:g} and {again:g} C do not differ by {difference:g} C")
+    outputs = [printed_once(text, f"vod_{index}", 1)[0] for index in range(4)]
     settling = printed_once(text, "vg_before", 2)
     if max(abs(value) for value in settling) > SETTLED_VG:
         raise ModelError(f"int1 had not settled before the first edge window: A - B averaged {settling} V")

@@ -81,20 +81,37 @@ def test_missing_offset_temperature_fails():
 # DAC edge charge
 
 def test_edge_charge_is_the_extra_charge_per_extra_pair():
+    print("edge charge: second window less the mean of the first pattern's two windows")
     text = (CASES / "blocks_edge_log.txt").read_text()
-    assert blocks.edge_charge(text, 1.8, 1) == pytest.approx(0.05e-12)
-    assert blocks.edge_charge(text, 1.8, 2) == pytest.approx(0.025e-12)
+    assert blocks.edge_charge(text, 1.8, 1) == pytest.approx(0.04e-12)
+    assert blocks.edge_charge(text, 1.8, 2) == pytest.approx(0.02e-12)
+
+
+def test_edge_charge_takes_the_mean_of_both_first_windows_in_either_order():
+    print("edge charge with the first pattern's windows swapped")
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("window_a = 1.0e-12", "window_a = 1.02e-12")
+    text = text.replace("window_c = 1.02e-12", "window_c = 1.0e-12")
+    assert blocks.edge_charge(text, 1.8, 1) == pytest.approx(0.04e-12)
 
 
 def test_edge_charge_takes_the_sign_of_the_second_window():
     text = (CASES / "blocks_edge_log.txt").read_text().replace("window_b = 1.05e-12", "window_b = 0.95e-12")
-    text = text.replace("window_difference = 5.0e-14", "window_difference = -5.0e-14")
-    assert blocks.edge_charge(text, 1.8, 1) == pytest.approx(-0.05e-12)
+    text = text.replace("window_difference = 4.0e-14", "window_difference = -6.0e-14")
+    assert blocks.edge_charge(text, 1.8, 1) == pytest.approx(-0.06e-12)
 
 
-def test_edge_difference_that_disagrees_with_the_windows_fails():
-    text = (CASES / "blocks_edge_log.txt").read_text().replace("window_difference = 5.0e-14", "window_difference = 5.0e-15")
+@pytest.mark.parametrize("difference", ["5.0e-14", "1.0e-14", "-4.0e-14"])
+def test_edge_difference_that_disagrees_with_the_windows_fails(difference):
+    print(f"edge difference {difference} against windows that give 4.0e-14")
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("window_difference = 4.0e-14",
+                                                              f"window_difference = {difference}")
     with pytest.raises(ModelError, match="do not differ"):
+        blocks.edge_charge(text, 1.8, 1)
+
+
+def test_edge_log_without_the_repeated_window_fails():
+    text = (CASES / "blocks_edge_log.txt").read_text().replace("window_c = 1.02e-12\n", "")
+    with pytest.raises(ModelError, match="window_c"):
         blocks.edge_charge(text, 1.8, 1)
 
 
@@ -107,14 +124,28 @@ def test_edge_patterns_have_equal_duty_and_more_pairs_second():
     assert blocks.pairs("10101010") == 4
 
 
+def test_edge_patterns_put_their_ones_at_the_same_mean_position():
+    print("mean position of the ones in both edge patterns")
+    for mu, (first, second) in blocks.EDGE_PATTERNS.items():
+        positions = [[index for index, bit in enumerate(pattern) if bit == "1"] for pattern in (first, second)]
+        assert sum(positions[0]) == sum(positions[1])
+
+
+def test_edge_patterns_at_different_mean_positions_fail(monkeypatch):
+    monkeypatch.setitem(blocks.EDGE_PATTERNS, 0.25, ("11000000", "10001000"))
+    monkeypatch.setitem(blocks.EDGE_LEAD, 0.25, "1000")
+    with pytest.raises(ModelError, match="mean positions"):
+        blocks.edge_bits(0.25)
+
+
 def test_edge_lead_in_keeps_the_duty_and_ends_on_the_last_bit():
     for mu, (first, _) in blocks.EDGE_PATTERNS.items():
         lead = blocks.EDGE_LEAD[mu]
         assert lead.count("1") / len(lead) == pytest.approx(mu)
         assert lead[-1] == first[-1]
     bits, windows = blocks.edge_bits(0.5)
-    assert "".join(str(bit) for bit in bits) == "10" + "1100" + "1010" + "1"
-    assert windows == (2, 6, 10)
+    assert "".join(str(bit) for bit in bits) == "10" + "00111100" + "01100110" + "00111100" + "0"
+    assert windows == (2, 10, 18, 26)
 
 
 def test_edge_lead_in_of_another_duty_fails(monkeypatch):

@@ -26,13 +26,15 @@ The noise figures are densities at 1 kHz in V^2/Hz, differential at the virtual 
 
 Each offset sample gets a copy of the corner's header with the kit's mismatch switch on and its own seed. One ngspice session runs the transient at -40, 27 and 85 C, so the three figures belong to the same devices. The figure is A - B averaged over one clock after five, plus 53.5 kohm times the difference of the pin currents, as in benches/offset.py. The seeds are 1, 2 and 3.
 
-For the edge charge, D runs a pattern with a given number of rising-plus-falling pairs over a window of clocks, then a pattern with the same duty and more pairs. The difference of the C1 charge between the two windows, over the extra pairs, is the net charge error of one pair against ideal steps. The windows start a quarter clock after CLK rises, and every window begins with the same bit, so the ideal charge of both windows is equal. The duty equals mu, so int1 does not drift far. Each window charge is read from the integrated C1 current less its value at the first window, because a `meas` result keeps seven digits, which on the integral since the start is 0.01 fC.
+For the edge charge, D runs a pattern with a given number of rising-plus-falling pairs over a window of clocks, then a pattern with the same duty and more pairs, then the first pattern again. The C1 charge of the second window less the mean of the two others, over the extra pairs, is the net charge error of one pair against ideal steps. The windows start a quarter clock after CLK rises, every window begins with the same bit and follows the same bit, so the ideal charge of every window is equal. The duty equals mu, so int1 does not drift far. Each window charge is read from the integrated C1 current less its value at the first window, because a `meas` result keeps seven digits, which on the integral since the start is 0.01 fC.
 
-| mu | Lead-in | First window | Second window | Extra pairs |
+Both patterns put their ones at the same mean position in the window, so int1's output has the same mean over both windows to first order, and int1's finite gain leaks the same charge through the bridge in each. The mean of the first pattern's two windows removes the drift that the bench bridge's residual imbalance gives the output from one window to the next. The first edge deck compared two windows of patterns whose ones sat at different mean positions (11000000 against 10001000 at mu = 0.25), and that leak, which the model applies again through int1's gain, made up most of its figure at 85 C (dac_edge_shaping.md).
+
+| mu | Lead-in | First and third window | Second window | Extra pairs |
 |---|---|---|---|---|
-| 0.25 | 1000 | 11000000 | 10001000 | 1 |
-| 0.5 | 10 | 1100 | 1010 | 1 |
-| 0.75 | 1110 | 11111100 | 11101110 | 1 |
+| 0.25 | 1000 | 00110000 | 01001000 | 1 |
+| 0.5 | 10 | 00111100 | 01100110 | 1 |
+| 0.75 | 0111 | 11001111 | 10110111 | 1 |
 
 The deck starts settled. A quiet transient of 20 us with CLK held low, D held at its first bit and int1's output difference fed back to the virtual grounds by two 15 uS transconductances lets the bias cell, the CMFB and int1 settle in about 130 time steps. Its last values of A, B, the output common mode and int1's class-AB nodes (X1, X2, Y1, Y2) then start the measurement as initial conditions, with the feedback removed, the output difference at zero and CLK and D running. clkgen's synchroniser latches start set in both runs, so ENA is high and PH2 conducts while CLK is low. (With the kit-cell clkgen the deck set its dfrtp_1 flip-flops and its dlclkp_1 gate on the inverted clock. The clkgen of the project's own transistors has no gate latch on that clock, because PH2B takes ENA directly.) The lead-in has the patterns' duty and ends on their last bit, so the windows start within about 0.25 V of a zero output difference. The run fails if ENA was low or A - B exceeded 5 mV at the end of the quiet run, if ENA fell during the measurement, or if A - B averaged over either of the two clocks before the first window exceeds 5 mV.
 
