@@ -60,10 +60,14 @@ XRNB B VDDB VSS sky130_fd_pr__res_xhigh_po W=1.41 l={98.0*card} mult=1 m=1
 XRPB VSS B sky130_fd_pr__res_generic_po W=1 L=2857.5 m=1
 XRDA1 DMA A VSS sky130_fd_pr__res_xhigh_po W=1.41 l={68.59*card} mult=1 m=1
 XRDA2 SWA DMA VSS sky130_fd_pr__res_xhigh_po W=1.41 l={68.59*card} mult=1 m=1
-XCDA DMA VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XCDA DMA VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 XRDB1 DMB B VSS sky130_fd_pr__res_xhigh_po W=1.41 l={68.59*card} mult=1 m=1
 XRDB2 SWB DMB VSS sky130_fd_pr__res_xhigh_po W=1.41 l={68.59*card} mult=1 m=1
-XCDB DMB VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XCDB DMB VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* The DAC midpoints hang between two xhigh_po bodies. At ss and -40 C the
+* supply-off operating point above diverged there (an overflow in the body's
+* expression) before gmin stepping found it, so they start at ground.
+.nodeset v(DMA)=0 v(DMB)=0
 XMPA SWA DB VDDB VDD sky130_fd_pr__pfet_01v8 L=0.18 W=120 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMNA SWA DB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'

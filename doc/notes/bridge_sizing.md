@@ -2,11 +2,14 @@
 
 Each arm is one resistor body. The layout is meant to split every arm into units of about R0/5 = 29 kohm (5 for Rp and Rn, 7 for Rdac), interdigitated with its partner, so that the DAC ratio is exact including the heads. The schematic draws each arm as a single body of the same total length, because every xhigh_po instance carries a behavioural body that costs about as much simulation time as five transistors, and 24 units per bridge (72 with the two replica bridges of the converter benches) doubled the time of a converter run. The single body has 2 heads where the units have 10, which moves Rdac/Rn by less than 3e-4. That is a constant ratio error, which the replica bridges of the benches include.
 
+Each Rdac is drawn as two halves with a MIM capacitor from their midpoint to VSS, which shapes the DAC edges (dac_edge_shaping.md). The halves are 10 nm shorter than half of 137.2 um, because their two extra heads outweigh the 59 nm of body that the split loses.
+
 | Element | Device | W/L (um) | Units in the layout | Value at tt |
 |---|---|---|---|---|
 | Rp (VDDB-A, B-VSS) | res_generic_po | 1 / 2857.5 | 5 | 145.0 k at 20 C, 145.9 k at 27 C |
 | Rn (A-VSS, VDDB-B) | res_xhigh_po | 1.41 / 98 | 5 | 144.96 k |
-| Rdac (A-SWA, B-SWB) | res_xhigh_po | 1.41 / 137.2 | 7 | 202.86 k (1.3995 Rn) |
+| Rdac (A-SWA, B-SWB) | res_xhigh_po, two halves in series | 2 x 1.41 / 68.59 | 7 | 202.70 k at 27 C, 0.9 V across (one 137.2 um body: 202.71 k) |
+| DAC midpoint capacitor (DMA, DMB to VSS) | cap_mim_m3_1 | 22.2 / 22.2 | | 1.0 pF |
 | DAC switch, PMOS | pfet_01v8 | 120 / 0.18, nf 12 | | 36 ohm |
 | DAC switch, NMOS | nfet_01v8 | 30 / 0.15, nf 6 | | 30 ohm |
 | Enable header | pfet_01v8 | 160 / 0.18, nf 16 | | 0.45 mV drop at 17 uA |
