@@ -9,7 +9,7 @@ Each Rdac is drawn as two halves with a MIM capacitor from their midpoint to VSS
 | Rp (VDDB-A, B-VSS) | res_generic_po | 1 / 2857.5 | 5 | 145.0 k at 20 C, 145.9 k at 27 C |
 | Rn (A-VSS, VDDB-B) | res_xhigh_po | 1.41 / 98 | 5 | 144.96 k |
 | Rdac (A-SWA, B-SWB) | res_xhigh_po, two halves in series | 2 x 1.41 / 68.59 | 7 | 202.70 k at 27 C, 0.9 V across (one 137.2 um body: 202.71 k) |
-| DAC midpoint capacitor (DMA, DMB to VSS) | cap_mim_m3_1 | 22.2 / 22.2 | | 1.0 pF |
+| DAC midpoint capacitor (DMA, DMB to VSS) | cap_mim_m3_1 | 31.5 / 31.5 | | 2.0 pF |
 | DAC switch, PMOS | pfet_01v8 | 120 / 0.18, nf 12 | | 36 ohm |
 | DAC switch, NMOS | nfet_01v8 | 30 / 0.15, nf 6 | | 30 ohm |
 | Enable header | pfet_01v8 | 160 / 0.18, nf 16 | | 0.45 mV drop at 17 uA |
