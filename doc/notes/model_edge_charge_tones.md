@@ -34,4 +34,4 @@ The 5 mK row holds below about 1 fC a pair, and the 1 mK stretch row needs about
 
 None is in place. A DAC whose number of edges does not depend on the data (return-to-zero, or two return-to-zero halves) removes the count from the error, and a smaller charge a pair shrinks it. Both change the loop and go through a review of the plan first.
 
-The edge bench also sees int1's finite gain, because its two D patterns move int1's output differently. At 82.7 dB, a difference of 0.1 V in the mean output over an 8-clock window is 2.2 fC of I(A) - I(B) (G T / A times 0.1 V times 8 clocks), and the model adds that leak again through the gain. The two were not separated here.
+The edge bench also sees int1's finite gain, because its two D patterns move int1's output differently. At 82.7 dB, a difference of 0.1 V in the mean output over an 8-clock window is 2.2 fC of I(A) - I(B) (G T / A times 0.1 V times 8 clocks), and the model adds that leak again through the gain. The two were not separated here. The edge deck now puts the ones of both patterns at the same mean position and repeats the first window, which removes that leak, and each Rdac is drawn in two halves with 2 pF from the midpoint, which cuts the charge a pair to at most 0.36 fC (dac_edge_shaping.md).
