@@ -45,9 +45,9 @@ The largest charge falls from 2.03 fC with the single body to 0.80 fC with 1 pF 
 | Run | Single body | 1 pF | 2 pF |
 |---|---|---|---|
 | ends, tt, mu = 0.15: vg_peak_mv / vg_settled_mv | 111 / 2.8 | 32.6 / 2.84 | 20.1 / 2.84 |
-| ends, fast_hot, mu = 0.15: vg_peak_mv / vg_settled_mv | 142 / 4.1 | 44.5 / 4.08 | ENDSFH |
+| ends, fast_hot, mu = 0.15: vg_peak_mv / vg_settled_mv | 142 / 4.1 | 44.5 / 4.08 | 36.4 / 4.08 |
 
-The single-body figures are those of the README (CI run of commit 89b7f13). The other runs are `signoff sim signoff/sorbit.toml ends --corner C --at mu=0.15 -j 1 --out /work/runs/edge/ends_C` (1 pF) and the same into /work/runs/edge/ends2_C (2 pF), with the bridge from its schematic and the int1 core extracted. The settled virtual ground does not move, because int1's gain sets it. Every run had zero retiming misses and zero D glitches, and the function error at tt was 2.27e-5 with 1 pF and 2.73e-5 with 2 pF.
+The single-body figures are those of the README (CI run of commit 89b7f13). The other runs are `signoff sim signoff/sorbit.toml ends --corner C --at mu=0.15 -j 1 --out /work/runs/edge/ends_C` (1 pF) and the same into /work/runs/edge/ends2_C (2 pF), with the bridge from its schematic and the int1 core extracted. The settled virtual ground does not move, because int1's gain sets it. Every run had zero retiming misses and zero D glitches. The function error (400 clocks against the replica bridges, at most 0.01) read 2.27e-5 at tt and 3.46e-5 at fast_hot with 1 pF, and 2.73e-5 and 5.96e-5 with 2 pF, against 8.1e-5 and 1.5e-6 for the single body.
 
 The comparator_timing bench, which loads the comparator with the bridge's DAC switches, reads a d_spread_ps of 0.71 ps at slow_cold with 1 pF and 2.24 ps with 2 pF against 25 ps (`signoff sim signoff/sorbit.toml comparator_timing --corner slow_cold -j 1 --out /work/runs/edge/ctiming_sc`, and ctiming2_sc). The bench's own tolerance_shift_ps reads 2.02 ps in the second run, so the two agree within the bench's resolution.
 
