@@ -48,7 +48,7 @@ T {xhigh_po 1.41/68.59: other half, switch side} 1240 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 120 0 0 {name=CDA model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 90 0 0 {name=l61 lab=DMA}
 C {lab_pin.sym} 1200 150 0 0 {name=l62 lab=VSS}
-T {MIM 31.5/31.5: 2 pF, tau = C Rdac/4 of 101 ns at tt and 132 ns at slow_cold, so int1 follows the DAC edge and its tail is below 1e-6 at the next clock; bottom plate c1 on VSS} 1240 110 0 0 0.2 0.2 {}
+T {MIM 31.5/31.5: 2 pF, tau = C Rdac/4 of 101 ns at tt and 131 ns at slow_cold, so int1 follows the DAC edge and its tail is below 1e-6 at the next clock; bottom plate c1 on VSS} 1240 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1500 0 0 0 {name=RDB1 W=1.41 L=68.59 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l76 lab=B}
 C {lab_pin.sym} 1500 30 0 0 {name=l77 lab=DMB}
@@ -62,7 +62,7 @@ T {xhigh_po 1.41/68.59: other half, switch side} 1540 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 120 0 0 {name=CDB model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 90 0 0 {name=l82 lab=DMB}
 C {lab_pin.sym} 1500 150 0 0 {name=l83 lab=VSS}
-T {MIM 31.5/31.5: 2 pF, tau = C Rdac/4 of 101 ns at tt and 132 ns at slow_cold, so int1 follows the DAC edge and its tail is below 1e-6 at the next clock; bottom plate c1 on VSS} 1540 110 0 0 0.2 0.2 {}
+T {MIM 31.5/31.5: 2 pF, tau = C Rdac/4 of 101 ns at tt and 131 ns at slow_cold, so int1 follows the DAC edge and its tail is below 1e-6 at the next clock; bottom plate c1 on VSS} 1540 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MPA L=0.18 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l97 lab=SWA}
 C {lab_pin.sym} 1780 0 0 0 {name=l98 lab=DB}

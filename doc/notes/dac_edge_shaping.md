@@ -66,7 +66,7 @@ The 2 pF runs are /work/runs/edge/model3_C. The single-body figures come from th
 
 The first edge deck read the shaped DAC as worse than the single body: 4.87 against 3.33 fC a pair at tt, 85 C and mu = 0.25 with 1 pF, 24.8 against 21.2 fC at fast_hot, and 5.40 fC with 4 pF. Plain resistors in place of the xhigh_po halves moved the figure by 0.03 fC. Tighter tolerances (reltol 1e-4, chgtol 1e-15, a 10 ns step) and D edges 300 ns after CLK in place of 20 ns moved it by less than 0.1 fC, in scratch runs made without the sign-off's .spiceinit. The cause was the deck. Its two patterns (11000000 and 10001000 at mu = 0.25) put their ones at different mean positions, so int1's output had a different mean in the two windows, and int1's finite gain leaked a different charge through the bridge in each. That leak, half the bridge conductance times the difference of the integrated output over the gain, came to 0.1 to 22.6 fC (22.6 fC at fast_hot and 85 C, where the gain is 70.1 dB) and followed the figure over mu, temperature and corner. The model applies the same leak again through int1's gain. The single body's own edge charge is negative and partly cancelled the leak, so shrinking it raised the sum. With patterns whose ones sit at the same mean position, the two windows still differed by about 5 fC at fast_hot and 85 C, because the bench bridge's residual imbalance carries int1's output from one window to the next. The deck now runs the first pattern again after the second and compares the second window with the mean of the two others (model_blocks_decks.md), which reads the table above.
 
-At slow_cold and -40 C the supply-off operating point that benches/bench_bridge.inc runs for its card factor printed `Error: 2.94273e+173, 2 out of range for ^` in the body expression of RDB2 before gmin stepping found the solution, and the model bench stopped on the error. The midpoints hang between two behavioural bodies and a capacitor, and the first Newton steps carried them far out. A `.nodeset` of both midpoints at ground inside the bench bridge removed the error, and the charge of that run stayed at 0.33 fC. The converter deck with the cell's bridge at slow_cold (100 clocks at -40 and 85 C) found its operating points without error.
+At slow_cold and -40 C the supply-off operating point that benches/bench_bridge.inc runs for its card factor printed `Error: 2.94273e+173, 2 out of range for ^` in the body expression of RDB2 before gmin stepping found the solution, and the model bench stopped on the error. The midpoints hang between two behavioural bodies and a capacitor, with no other DC path, and the Newton steps before gmin stepping overflowed the body expression there. A `.nodeset` of both midpoints at ground inside the bench bridge removed the error, and the charge of that run stayed at 0.33 fC. The converter deck with the cell's bridge at slow_cold (100 clocks at -40 and 85 C) found its operating points without error.
 
 Scratch edge runs made without the sign-off's .spiceinit (ngbehavior hsa among others) read up to 0.2 fC away from the same runs with it, and 3.5 fC away with 4 pF in the first deck. Every other figure in this note was made with it.
 
