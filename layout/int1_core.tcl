@@ -564,6 +564,8 @@ cd ..
 file delete staging
 
 # The size line is printed last, because make takes it as the sign that the files are in place.
+puts "int1_core tracks, NMOS from the bottom: $netsN"
+puts "int1_core tracks, PMOS from the bottom: $netsP"
 puts "int1_core: [llength $terminals] terminals, [llength $netsN] NMOS tracks, [llength $netsP] PMOS tracks"
 puts [format "int1_core: %.1f x %.1f um" [expr {($urx - $llx) * $scale}] [expr {($ury - $lly) * $scale}]]
 quit -noprompt
