@@ -65,13 +65,13 @@ C {lab_pin.sym} 820 200 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 230 0 0 {name=l31 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 820 170 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {8/2 lvt: 1 uA into the class-AB NMOS replica} 840 240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MNR2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MNR2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l33 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 1220 200 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 170 0 0 {name=l35 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 1220 230 0 0 {name=l36 sig_type=std_logic lab=NR}
 T {replica of MABN} 1240 240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MNR1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=MNR1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l37 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1620 200 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 170 0 0 {name=l39 sig_type=std_logic lab=NR}
@@ -82,13 +82,13 @@ C {lab_pin.sym} -20 400 0 0 {name=l41 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 400 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 370 0 0 {name=l43 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 20 430 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPR2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPR2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 400 0 0 {name=l45 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 420 400 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 430 0 0 {name=l47 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 420 370 0 0 {name=l48 sig_type=std_logic lab=PR}
 T {replica of MABP} 440 440 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=MPR1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=MPR1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 400 0 0 {name=l49 sig_type=std_logic lab=PR}
 C {lab_pin.sym} 820 400 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 430 0 0 {name=l51 sig_type=std_logic lab=PR}
@@ -242,41 +242,41 @@ C {lab_pin.sym} 20 3200 0 0 {name=l154 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3230 0 0 {name=l155 sig_type=std_logic lab=DP1}
 C {lab_pin.sym} 20 3170 0 0 {name=l156 sig_type=std_logic lab=FA}
 T {24/1 lvt cascode: Vdsat 0.1 V at fast_hot} 40 3240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3200 0 0 {name=MABP1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3200 0 0 {name=MABP1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 3200 0 0 {name=l157 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 420 3200 0 0 {name=l158 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 3230 0 0 {name=l159 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 420 3170 0 0 {name=l160 sig_type=std_logic lab=X1}
-T {4/1 lvt: class-AB control, area for matching} 440 3240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3200 0 0 {name=MABN1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {8/1 lvt: class-AB control, area for its offset at the chopper nodes} 440 3240 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3200 0 0 {name=MABN1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 3200 0 0 {name=l161 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 820 3200 0 0 {name=l162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 3170 0 0 {name=l163 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 820 3230 0 0 {name=l164 sig_type=std_logic lab=Y1}
-T {2/1 lvt: class-AB control, area for matching} 840 3240 0 0 0 0.2 0.2 {}
+T {4/2 lvt: class-AB control, area for its offset at the chopper nodes} 840 3240 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3200 0 0 {name=MNC1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 3200 0 0 {name=l165 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 3200 0 0 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 3170 0 0 {name=l167 sig_type=std_logic lab=DN1}
 C {lab_pin.sym} 1220 3230 0 0 {name=l168 sig_type=std_logic lab=NA}
 T {4/1 cascode: Vdsat 0.1 V at fast_hot} 1240 3240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3200 0 0 {name=MOP1 L=1 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3200 0 0 {name=MOP1 L=2 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 3200 0 0 {name=l169 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1620 3200 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 3230 0 0 {name=l171 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1620 3170 0 0 {name=l172 sig_type=std_logic lab=VDD}
-T {1/1 lvt x3: 3.4 uA quiescent at tt, sources 10 uA} 1640 3240 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3400 0 0 {name=MON1 L=0.5 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {2/2 lvt x3: 3.4 uA quiescent at tt, sources 10 uA, area for its offset at the chopper nodes} 1640 3240 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3400 0 0 {name=MON1 L=1 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 3400 0 0 {name=l173 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 20 3400 0 0 {name=l174 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 3370 0 0 {name=l175 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 3430 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {2/0.5 lvt x3: 3.4 uA quiescent at tt, sinks 10 uA} 40 3440 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3400 0 0 {name=CCX1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {4/1 lvt x3: 3.4 uA quiescent at tt, sinks 10 uA, area for its offset at the chopper nodes} 40 3440 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3400 0 0 {name=CCX1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 3370 0 0 {name=l177 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 400 3430 0 0 {name=l178 sig_type=std_logic lab=ZX1}
-T {Miller 0.8 pF to each gate} 440 3440 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3400 0 0 {name=CCY1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {Miller 1.1 pF to each gate} 440 3440 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3400 0 0 {name=CCY1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 3370 0 0 {name=l179 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 800 3430 0 0 {name=l180 sig_type=std_logic lab=ZY1}
 C {sky130_fd_pr/res_high_po.sym} 1200 3400 0 0 {name=RZX1 W=1 L=150 model=res_high_po spiceprefix=X mult=1}
@@ -295,12 +295,12 @@ C {lab_pin.sym} -20 3800 0 0 {name=l187 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 3800 0 0 {name=l188 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 3830 0 0 {name=l189 sig_type=std_logic lab=DP2}
 C {lab_pin.sym} 20 3770 0 0 {name=l190 sig_type=std_logic lab=FB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3800 0 0 {name=MABP2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3800 0 0 {name=MABP2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 3800 0 0 {name=l191 sig_type=std_logic lab=VBPAB}
 C {lab_pin.sym} 420 3800 0 0 {name=l192 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 3830 0 0 {name=l193 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 420 3770 0 0 {name=l194 sig_type=std_logic lab=X2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3800 0 0 {name=MABN2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3800 0 0 {name=MABN2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 3800 0 0 {name=l195 sig_type=std_logic lab=VBNAB}
 C {lab_pin.sym} 820 3800 0 0 {name=l196 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 3770 0 0 {name=l197 sig_type=std_logic lab=X2}
@@ -310,20 +310,20 @@ C {lab_pin.sym} 1180 3800 0 0 {name=l199 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 3800 0 0 {name=l200 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 3770 0 0 {name=l201 sig_type=std_logic lab=DN2}
 C {lab_pin.sym} 1220 3830 0 0 {name=l202 sig_type=std_logic lab=NB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3800 0 0 {name=MOP2 L=1 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3800 0 0 {name=MOP2 L=2 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 3800 0 0 {name=l203 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1620 3800 0 0 {name=l204 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 3830 0 0 {name=l205 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1620 3770 0 0 {name=l206 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4000 0 0 {name=MON2 L=0.5 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4000 0 0 {name=MON2 L=1 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 4000 0 0 {name=l207 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 20 4000 0 0 {name=l208 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 3970 0 0 {name=l209 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 4030 0 0 {name=l210 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4000 0 0 {name=CCX2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 4000 0 0 {name=CCX2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 3970 0 0 {name=l211 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 400 4030 0 0 {name=l212 sig_type=std_logic lab=ZX2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 4000 0 0 {name=CCY2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 4000 0 0 {name=CCY2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 3970 0 0 {name=l213 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 800 4030 0 0 {name=l214 sig_type=std_logic lab=ZY2}
 C {sky130_fd_pr/res_high_po.sym} 1200 4000 0 0 {name=RZX2 W=1 L=150 model=res_high_po spiceprefix=X mult=1}

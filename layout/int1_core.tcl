@@ -21,7 +21,7 @@ foreach {kind w l} {high 1.0 25.0 high 1.0 18.75 high 0.35 34.0 high 1.0 5.0 xhi
     sky130::sky130_fd_pr__res_${kind}_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_${kind}_po_0p35_defaults] [list w $w l $l guard 0]]
     save
 }
-foreach size {20 7} {
+foreach size {23 7} {
     load int1_core_mim$size -silent
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
     save
@@ -191,8 +191,8 @@ foreach spec {
     {nfet 4.0 1.0 {DN1 NA} VCN {DN2 NB} VCN}
     {nfet 2.0 0.15 {DN1 Y1} PH1 {DN2 Y2} PH1}
     {nfet 2.0 0.15 {DN1 Y2} PH2 {DN2 Y1} PH2}
-    {nfetlvt 2.0 1.0 {X1 Y1} VBNAB {X2 Y2} VBNAB}
-    {nfetlvt 2.0 0.5 {VSS OUTP VSS OUTP} Y1 {VSS OUTN VSS OUTN} Y2}
+    {nfetlvt 4.0 2.0 {X1 Y1} VBNAB {X2 Y2} VBNAB}
+    {nfetlvt 4.0 1.0 {VSS OUTP VSS OUTP} Y1 {VSS OUTN VSS OUTN} Y2}
     {nfetlvt 4.0 1.0 {DS CT} CMG {DR CT} VCM}
     {nfet 2.0 2.0 {CT VSS} VBN {CT VSS} VBN}
     {nfet 0.42 0.15 {Y1 VSS NA} ENAB {Y2 VSS NB} ENAB}
@@ -236,7 +236,7 @@ proc resistor {w l count xEnd side endA endB {kind high}} {
 }
 
 # MIM capacitor of a square plate, its top edge 3.5 um under the channel
-proc mim {xc top bottom {size 20}} {
+proc mim {xc top bottom {size 23}} {
     set half [expr {$size / 2.0}]
     set yc [expr {-3.5 - $half}]
     set dx [expr {min(4.0, $half - 1.0)}]
@@ -260,7 +260,7 @@ proc mim {xc top bottom {size 20}} {
 # Miller zero resistors beside the output stage, then one CMFB sense resistor on each
 # side, the VDD/2 divider on the left and the VCP offset and the CMFB link on the right,
 # then the Miller capacitors and the sense bypass, bottom plate on the output
-set capPitch 23.0
+set capPitch 27.0
 foreach {side sign x y zx zy out} {
     left -1 X1 Y1 ZX1 ZY1 OUTP
     right 1 X2 Y2 ZX2 ZY2 OUTN
@@ -277,10 +277,10 @@ foreach {side sign x y zx zy out} {
         set edge [resistor 0.35 204 6 $edge $side VDD RCP]
         set edge [resistor 1.0 10 2 $edge $side CMG CMS]
     }
-    set center [expr {$edge + $sign * 10.0}]
+    set center [expr {$edge + $sign * 11.5}]
     mim $center $out $zx
     mim [expr {$center + $sign * $capPitch}] $out $zy
-    set small [expr {$center + $sign * ($capPitch + 17.0)}]
+    set small [expr {$center + $sign * ($capPitch + 18.5)}]
     mim $small CMS $out 7
     set cursor($side) [expr {abs($small + $sign * 5.5) + $deviceGap}]
 }
@@ -301,8 +301,8 @@ foreach spec {
 set rightCursor $cursor(right)
 foreach spec {
     {nfet 2.0 2.0 {VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS TAIL} VBN}
-    {nfetlvt 2.0 1.0 {VBNAB NR} VBNAB}
-    {nfetlvt 2.0 0.5 {NR VSS} NR}
+    {nfetlvt 4.0 2.0 {VBNAB NR} VBNAB}
+    {nfetlvt 4.0 1.0 {NR VSS} NR}
     {nfet 0.42 0.15 {VBNAB VSS} ENAB}
     {nfet 2.0 2.0 {VBPAB VSS} VBN}
     {nfet 1.0 0.15 {DIVF VSS} ENA}
@@ -395,8 +395,8 @@ foreach spec {
     {pfetlvt 4.0 1.0 {FA DP1 FA DP1 FA DP1 FA} VCP {FB DP2 FB DP2 FB DP2 FB} VCP}
     {pfetlvt 2.0 0.35 {DP1 X1} PH1B {DP2 X2} PH1B}
     {pfetlvt 2.0 0.35 {DP1 X2} PH2B {DP2 X1} PH2B}
-    {pfetlvt 4.0 1.0 {Y1 X1} VBPAB {Y2 X2} VBPAB}
-    {pfetlvt 1.0 1.0 {VDD OUTP VDD OUTP} X1 {VDD OUTN VDD OUTN} X2}
+    {pfetlvt 8.0 1.0 {Y1 X1} VBPAB {Y2 X2} VBPAB}
+    {pfetlvt 2.0 2.0 {VDD OUTP VDD OUTP} X1 {VDD OUTN VDD OUTN} X2}
     {pfet 0.42 0.15 {X1 VDD} ENA {X2 VDD} ENA}
 } {
     lassign $spec type wf l colsLeft gateLeft colsRight gateRight
@@ -419,8 +419,8 @@ foreach spec {
     {pfetlvt 8.0 2.0 {DR VDD} DR}
     {pfetlvt 4.0 1.0 {VCP RCP VCP RCP} VCP}
     {pfetlvt 8.0 2.0 {VBNAB VDD} IREF}
-    {pfetlvt 4.0 1.0 {VBPAB PR} VBPAB}
-    {pfetlvt 1.0 1.0 {PR VDD} PR}
+    {pfetlvt 8.0 1.0 {VBPAB PR} VBPAB}
+    {pfetlvt 2.0 2.0 {PR VDD} PR}
     {pfet 0.42 0.15 {VBPAB VDD} ENA}
     {pfetlvt 8.0 2.0 {VCI VDD} IREF}
 } {
