@@ -352,8 +352,15 @@ foreach x [list [expr {$ringLeft + 1.0}] [expr {$ringRight - 1.0}]] {
 # input only, and the input chopper turns that charge into a DC input current.
 set quietNets {GP GN INP INN}
 set phaseNets {PH1 PH2}
+# The nets of the two sides go in mirror pairs, each pair between nets that carry
+# no signal, so that both halves see the same couplings. The PMOS chopper nodes take
+# the tracks nearest the PMOS row, so that their verticals cross no phase track.
+set nOrder {ZY1 ZY2 VCM ZX1 ZX2 ENAB NA NB CT DA DB VSS DN1 DN2 DIVF CMS CMG TAIL NR
+    ENA OUTP OUTN VDD X1 X2 VBN Y1 Y2 DS FA FB DR VCP VCN VCI RCP VBNAB VBPAB}
+set pOrder {VCN VBN VCI OUTP OUTN VDD X1 X2 ENA Y1 Y2 DS FA FB DR VCP VBPAB RCP VBNAB
+    PR PH1B PH2B IREF DP1 DP2}
 proc byPlace {side nets others} {
-    global terminals quietNets phaseNets
+    global terminals quietNets phaseNets nOrder pOrder
     set keyed {}
     foreach net $nets {
         set sum 0.0
@@ -369,7 +376,12 @@ proc byPlace {side nets others} {
         set group [expr {$side eq "n" ? $shared : 1 - $shared}]
         if {$side eq "n" && [lsearch -exact $quietNets $net] >= 0} { set group -1 }
         if {$side eq "n" && [lsearch -exact $phaseNets $net] >= 0} { set group 0.5 }
-        lappend keyed [list $net [expr {$group * 1000.0 + $sum / $count}]]
+        set place [expr {$sum / $count}]
+        set rank [lsearch -exact $nOrder $net]
+        if {$side eq "n" && $rank >= 0} { set place [expr {$rank - 500.0}] }
+        set rank [lsearch -exact $pOrder $net]
+        if {$side eq "p" && $rank >= 0} { set place [expr {$rank - 500.0}] }
+        lappend keyed [list $net [expr {$group * 1000.0 + $place}]]
     }
     set ordered {}
     foreach pair [lsort -real -index 1 $keyed] { lappend ordered [lindex $pair 0] }
@@ -443,19 +455,56 @@ foreach x [list [expr {$pRingLeft + 1.0}] [expr {$pRingRight - 1.0}]] {
 }
 
 # tracks of both halves
+# A net of one half and its mirror image share a track where their terminals lie
+# on opposite sides of the axis, so that both see the same neighbours. The chopper
+# nodes are sensitive to a few tenths of a femtofarad of coupling from the phases.
+set mirrorPairs {NA NB DN1 DN2 DA DB ZX1 ZX2 ZY1 ZY2 DP1 DP2 OUTP OUTN}
+proc netSpan {side net} {
+    global terminals
+    set xs {}
+    foreach t $terminals {
+        lassign $t tnet x y tside
+        if {$tnet eq $net && $tside eq $side} { lappend xs $x }
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+proc levels {side nets others} {
+    global mirrorPairs
+    set levels {}
+    set taken {}
+    foreach net $nets {
+        if {[lsearch -exact $taken $net] >= 0} continue
+        set level [list $net]
+        set index [lsearch -exact $mirrorPairs $net]
+        if {$index >= 0 && ([lsearch -exact $others $net] < 0 || $net eq "OUTP")} {
+            set partner [lindex $mirrorPairs [expr {$index ^ 1}]]
+            if {[lsearch -exact $nets $partner] >= 0 && [lsearch -exact $taken $partner] < 0} {
+                lassign [netSpan $side $net] a1 a2
+                lassign [netSpan $side $partner] b1 b2
+                if {$a2 + 1.5 < $b1 || $b2 + 1.5 < $a1} {
+                    lappend level $partner
+                    lappend taken $partner
+                }
+            }
+        }
+        lappend levels $level
+    }
+    return $levels
+}
 set trackY {}
 set ordered [byPlace n $netsN $netsP]
 set netsP [byPlace p $netsP $netsN]
 set netsN $ordered
 set k 0
-foreach net $netsN {
-    dict set trackY n,$net [expr {$channelBottom + 0.4 + $k * $trackPitch}]
+foreach level [levels n $netsN $netsP] {
+    foreach net $level { dict set trackY n,$net [expr {$channelBottom + 0.4 + $k * $trackPitch}] }
     incr k
 }
-if {[llength $netsP] > $pTracks} { error "PMOS channel holds $pTracks tracks, needs [llength $netsP]" }
+set pLevels [levels p $netsP $netsN]
+if {[llength $pLevels] > $pTracks} { error "PMOS channel holds $pTracks tracks, needs [llength $pLevels]" }
 set k 0
-foreach net $netsP {
-    dict set trackY p,$net [expr {$pChannelBottom + 0.4 + $k * $trackPitch}]
+foreach level $pLevels {
+    foreach net $level { dict set trackY p,$net [expr {$pChannelBottom + 0.4 + $k * $trackPitch}] }
     incr k
 }
 
@@ -522,6 +571,17 @@ foreach net $netsN {
     dict lappend span p,$net $x
 }
 
+# nets that share a track must not meet on it
+dict for {key xs} $span {
+    dict for {other ys} $span {
+        if {$key ne $other && [dict get $trackY $key] == [dict get $trackY $other] && [string index $key 0] eq [string index $other 0]} {
+            if {[tcl::mathfunc::max {*}$xs] + 1.0 > [tcl::mathfunc::min {*}$ys] && [tcl::mathfunc::max {*}$ys] + 1.0 > [tcl::mathfunc::min {*}$xs]} {
+                error "$key and $other share a track and overlap"
+            }
+        }
+    }
+}
+
 # tracks, labelled with their nets
 set ports {VDD VSS INP INN OUTP OUTN IREF PH1 PH1B PH2 PH2B ENA ENAB}
 set probed {CMS CMG X1 Y1 TAIL FA NA NB}
@@ -564,8 +624,8 @@ cd ..
 file delete staging
 
 # The size line is printed last, because make takes it as the sign that the files are in place.
-puts "int1_core tracks, NMOS from the bottom: $netsN"
-puts "int1_core tracks, PMOS from the bottom: $netsP"
+puts "int1_core tracks, NMOS from the bottom: [levels n $netsN $netsP]"
+puts "int1_core tracks, PMOS from the bottom: $pLevels"
 puts "int1_core: [llength $terminals] terminals, [llength $netsN] NMOS tracks, [llength $netsP] PMOS tracks"
 puts [format "int1_core: %.1f x %.1f um" [expr {($urx - $llx) * $scale}] [expr {($ury - $lly) * $scale}]]
 quit -noprompt
