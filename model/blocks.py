@@ -27,8 +27,10 @@ KELVIN = 273.15
 PERIOD = 2e-6
 
 # int1 transfer: a coarse ramp of A up to the probe span finds where the
-# current passes the limit, and the curve is kept within 20 uA
-TRANSFER_PROBE = 5e-3
+# current passes the limit, and the curve is kept within 20 uA. The ramp's
+# start (1 % of the span) must lie below the limit: int1 passes 16 uA at about
+# 60 uV at tt, so a span of 5 mV started above it.
+TRANSFER_PROBE = 2e-3
 TRANSFER_LIMIT = 16e-6
 CURVE_LIMIT = 20e-6
 # the start of each ramp, where the transient leaves the operating point
