@@ -73,7 +73,9 @@ cwire_db db 0 15f
 cdecimator bs 0 5f
 
 * The symmetric SR latch has a metastable operating point: give it a state.
-.nodeset v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
+* The DAC midpoints sit between two xhigh_po bodies, whose behavioural model
+* overflows at the operating point of ff, 85 C, 1.62 V without a start near them.
+.nodeset v(xcomparator.q)=0 v(xcomparator.qb)={vdd} v(xbridge.dma)={half} v(xbridge.dmb)={half}
 
 * Tight charge tolerance and trtol 1 resolve the StrongARM and the flip-flop's
 * master latch, which a long step otherwise holds near balance. With the

@@ -25,6 +25,12 @@ xdut vdd 0 clk en bs sorbit
 * these as initial conditions.
 .ic v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0 v(xdut.xreadout.xcomparator.dq)={vdd} v(xdut.xreadout.xcomparator.dqb)=0
 
+* The bridge's nodes sit between xhigh_po bodies, whose behavioural model
+* overflowed in the first iteration of the operating point at fast_hot, 85 C,
+* once each DAC resistor was split at a capacitor. With EN low the bridge is
+* off and they rest at VSS.
+.nodeset v(xdut.xbridge.dma)=0 v(xdut.xbridge.dmb)=0 v(xdut.a)=0 v(xdut.b)=0 v(xdut.xbridge.swa)=0 v(xdut.xbridge.swb)=0
+
 .control
 set num_threads=1
 save v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q) i(vsupply)

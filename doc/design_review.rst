@@ -112,3 +112,28 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - minor
      - The ends bench's bridge scales every xhigh_po length by the card's factor at the run temperature, and sizes its trims for the bridge ratio that follows, so the readout carries the card's currents at every corner without more converter runs.
      - Rows function_corners and retiming_ends (ends bench at every corner), which print vg_peak_mv and vg_settled_mv.
+   * - D1
+     - int1's PMOS cascodes sat in triode at fast_hot (MPC1: Vds 0.149 V against Vdsat 0.155 V), because the folding sources ran in strong inversion and a strong-inversion diode set VCP. The first-stage gain fell from 64.2 to 46.6 dB and the chopped gain to 70.1 dB.
+     - blocking
+     - The folding sources and every IREF mirror at four times the width (weak inversion), the cascodes at 24/1, and VCP from a diode at the cascodes' current density offset from VDD by a high_po resistor that carries the VBN mirror's PTAT current, so the folding sources keep about twice their Vdsat. The NMOS cascodes at 4/1 (doc/notes/int1_headroom_redesign.md).
+     - Project row int1_headroom (headroom bench: the smallest Vds - Vdsat of the folding, cascode and reference devices, on the extracted core, at least 60 mV at every corner; ``make crossings`` runs it at the crossing corners) and project row int1_chopped_gain, now at least 80 dB.
+   * - D2
+     - The CMFB sense resistors (about 270 kohm) loaded each output with 3.7 uS against 1.5 uS of the output devices at fast_hot, so the output stage gave 19 to 25 dB.
+     - major
+     - xhigh_po sense resistors of about 17 Mohm (1/13 of the output devices' conductance at slow_cold) with 0.1 pF MIM bypass capacitors, bottom plate on the output. A 4 kohm link resistor between the sense node and the CMFB pair's gate carries the common-mode loop's probe, because a current across an R||C sense is not a series voltage.
+     - Rows phase_margin_cm and phase_margin_dm on the extracted core (int1_loop bench) and project row int1_chopped_gain.
+   * - D3
+     - Each NRZ DAC edge stepped the current into a virtual ground faster than int1 could follow, and the class-AB stage made the resulting charge depend on the signal (3.6 to 17.7 fC a pair at fast_hot).
+     - blocking
+     - Each Rdac in two halves with 2 pF of MIM from the midpoint to VSS (about 100 ns at tt), in the converter's bridge and in the bench bridge that the ends bench and the model's edge deck use (doc/notes/dac_edge_shaping.md).
+     - The model's edge deck prints the largest edge charge a pair over mu and temperature (project row edge_charge, at most 0.3 fC, open in ``signoff/pending``), the ends and modulator benches print vg_peak_mv, and rows resolution and readout_error judge the model.
+   * - D4
+     - The residual offset at 85 C came from the unchopped output stage over the collapsed first-stage gain (127.7 uV worst at fast_hot), and two slow_cold samples stopped at the offset bench's bias check.
+     - major
+     - D1's gain, the input pair at 40/2, the output devices and the class-AB pair at four times their area (their mismatch reaches the input through the output chopper's switched capacitance), and a layout script that keeps mirror pairs of nets in mirror-symmetric surroundings (doc/notes/int1_offset_residual.md).
+     - Locked rows offset and offset_duty at tt and project rows offset_corners and offset_duty_corners at slow_cold and fast_hot, 30 mismatch samples each on the extracted core.
+   * - D5
+     - The model treated every 1/f term of int1 as chopped, while the class-AB and output stage sit after the output choppers (19.3 nV/rtHz at 10 Hz at fast_hot).
+     - minor
+     - The model sorts int1's devices by their nets and keeps the 1/f term of every device after the output choppers (doc/notes/int1_noise.md).
+     - tests/test_blocks.py: a device after the choppers keeps its 1/f term and one before them loses it; row resolution on the model bench.

@@ -15,7 +15,8 @@ At fast_hot the PMOS half of int1's folded cascode has one Vsg of the output PMO
 | MNC1, MNC2 | 2/1 | 4/1 | Vdsat 0.1 V at fast_hot |
 | MNCN | 0.42/6 | 0.6/6 | lowers VCN so NA keeps its margin with the wider cascodes |
 | M1, M2 | 20/1 | 40/2 | four times the area for the raw offset |
-| Miller capacitors | 16 x 16 | 20 x 20 | the larger pair's drain pole |
+| Miller capacitors | 16 x 16 | 23 x 23 | the larger pair's drain pole, then the larger output gates |
+| MOP, MON, MABP, MABN | 1/1, 2/0.5, 4/1, 2/1 | 2/2, 4/1, 8/1, 4/2 | their mismatch reaches the input through the output chopper (doc/notes/int1_offset_residual.md) |
 | RS1, RS2 | high_po 0.35/272, 270 kohm | xhigh_po 0.35/2280, about 17 Mohm | loads each output with 1/13 of its own devices' conductance at slow_cold, 1/25 at fast_hot |
 | CS1, CS2 | none | MIM 7 x 7, 0.1 pF | bypass the sense above about 100 kHz, bottom plate on the output |
 | RLINK | none | high_po 1/10, about 4 kohm | joins the sense node CMS to the CMFB pair's gate CMG; int1_loop opens the common-mode loop across it |
@@ -24,10 +25,15 @@ At fast_hot the PMOS half of int1's folded cascode has one Vsg of the output PMO
 
 - The first cut scaled MPA to 16/3 x5 with its references at 8/2. In weak inversion the mirror ratio followed W/L more closely than before, MPA rose from 5.6 to 7.0 uA at tt, and the CMFB had to switch MPCA off at slow_cold and at ss, -40 C, 1.98 V to absorb it. The common-mode loop lost its range there. Fix: MPA at 8/3 x8 (ratio 2.67), which gives back the 5.5 uA at tt.
 - Wider cascodes alone moved the folding node up, because a diode in strong inversion set VCP: at fast_hot MPC1 still read -10 mV. Fix: the VCP diode at the cascodes' current density, offset from VDD by RCP.
-- With the pair at 40/2 the differential phase margin fell to 52.8 deg at slow_cold on the schematic (pair drain pole). Fix: Miller capacitors of 20 x 20 (65.1 deg on the schematic, 62.6 deg extracted).
+- With the pair at 40/2 the differential phase margin fell to 52.8 deg at slow_cold on the schematic (pair drain pole). Fix: Miller capacitors of 20 x 20 (65.1 deg on the schematic, 62.6 deg extracted), and 23 x 23 once the output devices grew (70.7 deg on the schematic, 69.2 deg extracted).
+- The model's transfer deck ramps A - B up to a probe span of 5 mV and looks for 16 uA of output current after the first 1 % of the ramp. With the restored gain int1 passes 16 uA at about 60 uV at tt, so the current was past the limit before the search began and the model stopped. Fix: a probe span of 2 mV.
 - int1_loop opened the common-mode loop by a current across each sense resistor, which is a series voltage only for a plain resistor. With the bypass capacitor in parallel it is not, so the link resistor RLINK now carries the break.
 - A one-segment RLINK puts both of its terminals on one x, and their metal2 verticals clashed in the layout script. Fix: two segments of 5 um.
 - Scratch decks of this work first ran without ngspice's hsa compatibility mode, which the sign-off sets. The comparator's hvt models then fail their parameter check at -40 C. Scratch decks need `set ngbehavior=hsa` in a .spiceinit beside them.
+
+## Figures
+
+Extracted core of commit 586a075 (`signoff sim signoff/sorbit.toml int1_loop headroom --corner tt,slow_cold,fast_hot`, run folder loop2): phase_margin_dm 81.0, 69.2 and 76.6 deg at tt, slow_cold and fast_hot, phase_margin_cm 83.1, 77.1 and 81.8 deg, smallest saturation margin 104.5, 88.7 and 86.4 mV. The CI run gives the final figures at every corner (README).
 
 ## Left alone
 
