@@ -335,12 +335,12 @@ C {lab_pin.sym} 1600 3970 0 0 {name=l218 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 1600 4030 0 0 {name=l219 sig_type=std_logic lab=ZY2}
 C {lab_pin.sym} 1580 4000 0 0 {name=l220 sig_type=std_logic lab=VSS}
 T {common-mode feedback} 0 4310 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 4400 0 0 {name=RS1 W=0.35 L=2280 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 4400 0 0 {name=RS1 W=0.35 L=2340.36 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 4370 0 0 {name=l221 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 0 4430 0 0 {name=l222 sig_type=std_logic lab=CMS}
 C {lab_pin.sym} -20 4400 0 0 {name=l223 sig_type=std_logic lab=VSS}
-T {0.35/2280 xhigh_po, about 17 Mohm: output CM sense, 1/13 of the output devices' conductance at slow_cold} 40 4440 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 4400 0 0 {name=RS2 W=0.35 L=2280 model=res_xhigh_po spiceprefix=X mult=1}
+T {0.35/2339 xhigh_po, about 17 Mohm, drawn as one serpentine of 60 runs: output CM sense} 40 4440 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 4400 0 0 {name=RS2 W=0.35 L=2340.36 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 4370 0 0 {name=l224 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 400 4430 0 0 {name=l225 sig_type=std_logic lab=CMS}
 C {lab_pin.sym} 380 4400 0 0 {name=l226 sig_type=std_logic lab=VSS}

@@ -16,7 +16,7 @@ set trackWidth 0.4
 set deviceGap 1.0
 
 # kit cells: resistor segments and the MIM plates
-foreach {kind w l} {high 1.0 25.0 high 1.0 18.75 high 0.35 34.0 high 1.0 5.0 xhigh 0.35 38.0} {
+foreach {kind w l} {high 1.0 25.0 high 1.0 18.75 high 0.35 34.0 high 1.0 5.0} {
     load [format "int1_core_r%s_%s_%s" $kind [string map {. p} $w] [string map {. p} $l]] -silent
     sky130::sky130_fd_pr__res_${kind}_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_${kind}_po_0p35_defaults] [list w $w l $l guard 0]]
     save
@@ -235,6 +235,52 @@ proc resistor {w l count xEnd side endA endB {kind high}} {
     return [expr {$side eq "left" ? $xb - $pitch - 1.5 : $xb + $pitch + 1.5}]
 }
 
+# xhigh_po resistor as one serpentine of runs at the 0.35 um segment pitch, both
+# heads at the top, so that the extraction gives one device and not one a run
+proc serpentine {run count xEnd side endA endB} {
+    global segmentPitch
+    set w 0.35
+    set pitch $segmentPitch($w)
+    # The heads sit 0.5 um lower than a kit segment's, so that their implant
+    # clears the guard ring's.
+    set yCenter [expr {-2.1 - $run / 2.0 - 2.08}]
+    set top [expr {$yCenter + $run / 2.0}]
+    set bottom [expr {$yCenter - $run / 2.0}]
+    set xs {}
+    set sign [expr {$side eq "left" ? -1.0 : 1.0}]
+    # The head runs stand 0.6 um further out, so that the implant around each head
+    # clears the bridge beside it.
+    for {set k 0} {$k < $count} {incr k} {
+        set extra [expr {$k == 0 ? 0.0 : ($k == $count - 1 ? 1.2 : 0.6)}]
+        lappend xs [expr {$xEnd + $sign * (0.5 + $extra + $k * $pitch)}]
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set x [lindex $xs $k]
+        rect xpolyres [expr {$x - $w / 2.0}] $bottom [expr {$x + $w / 2.0}] $top
+        if {$k < $count - 1} {
+            set next [lindex $xs [expr {$k + 1}]]
+            set x1 [expr {min($x, $next) - $w / 2.0}]
+            set x2 [expr {max($x, $next) + $w / 2.0}]
+            if {$k % 2 == 0} {
+                rect xpolyres $x1 [expr {$bottom - $w}] $x2 $bottom
+            } else {
+                rect xpolyres $x1 $top $x2 [expr {$top + $w}]
+            }
+        }
+    }
+    foreach {x net} [list [lindex $xs 0] $endA [lindex $xs end] $endB] {
+        rect xpolycontact [expr {$x - $w / 2.0}] $top [expr {$x + $w / 2.0}] [expr {$top + 2.16}]
+        rect viali [expr {$x - 0.095}] [expr {$top + 0.085}] [expr {$x + 0.095}] [expr {$top + 2.075}]
+        rect m1 [expr {$x - 0.125}] [expr {$top + 0.025}] [expr {$x + 0.125}] [expr {$top + 2.135}]
+        set y [expr {$top + 1.08}]
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.3}] [expr {$x + 0.16}] [expr {$y + 0.3}]
+        stack $x $y 2
+        terminal $net $x $y n 2
+    }
+    set xb [lindex $xs end]
+    return [expr {$xb + $sign * ($pitch + 2.0)}]
+}
+
 # MIM capacitor of a square plate, its top edge 3.5 um under the channel
 proc mim {xc top bottom {size 23}} {
     set half [expr {$size / 2.0}]
@@ -269,11 +315,11 @@ foreach {side sign x y zx zy out} {
     set edge [resistor 1.0 150 6 $edge $side $x $zx]
     set edge [resistor 1.0 75 4 $edge $side $y $zy]
     if {$side eq "left"} {
-        set edge [resistor 0.35 2280 60 $edge $side OUTP CMS xhigh]
+        set edge [serpentine 38.0 60 $edge $side OUTP CMS]
         set edge [resistor 0.35 544 16 $edge $side VDD VCM]
         set edge [resistor 0.35 544 16 $edge $side DIVF VCM]
     } else {
-        set edge [resistor 0.35 2280 60 $edge $side OUTN CMS xhigh]
+        set edge [serpentine 38.0 60 $edge $side OUTN CMS]
         set edge [resistor 0.35 204 6 $edge $side VDD RCP]
         set edge [resistor 1.0 10 2 $edge $side CMG CMS]
     }
