@@ -120,7 +120,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - D2
      - The CMFB sense resistors (about 270 kohm) loaded each output with 3.7 uS against 1.5 uS of the output devices at fast_hot, so the output stage gave 19 to 25 dB.
      - major
-     - xhigh_po sense resistors of about 17 Mohm (1/13 of the output devices' conductance at slow_cold) with 0.1 pF MIM bypass capacitors, bottom plate on the output. A 4 kohm link resistor between the sense node and the CMFB pair's gate carries the common-mode loop's probe, because a current across an R||C sense is not a series voltage.
+     - xhigh_po sense resistors of about 17 Mohm, one serpentine each (1/14 of the output devices' conductance at slow_cold, 1/19 at tt) with 0.1 pF MIM bypass capacitors, bottom plate on the output. A 4 kohm link resistor between the sense node and the CMFB pair's gate carries the common-mode loop's probe, because a current across an R||C sense is not a series voltage.
      - Rows phase_margin_cm and phase_margin_dm on the extracted core (int1_loop bench) and project row int1_chopped_gain.
    * - D3
      - Each NRZ DAC edge stepped the current into a virtual ground faster than int1 could follow, and the class-AB stage made the resulting charge depend on the signal (3.6 to 17.7 fC a pair at fast_hot).

@@ -17,7 +17,7 @@ At fast_hot the PMOS half of int1's folded cascode has one Vsg of the output PMO
 | M1, M2 | 20/1 | 40/2 | four times the area for the raw offset |
 | Miller capacitors | 16 x 16 | 23 x 23 | the larger pair's drain pole, then the larger output gates |
 | MOP, MON, MABP, MABN | 1/1, 2/0.5, 4/1, 2/1 | 2/2, 4/1, 8/1, 4/2 | their mismatch reaches the input through the output chopper (doc/notes/int1_offset_residual.md) |
-| RS1, RS2 | high_po 0.35/272, 270 kohm | xhigh_po 0.35/2280, about 17 Mohm | loads each output with 1/13 of its own devices' conductance at slow_cold, 1/25 at fast_hot |
+| RS1, RS2 (schematic operating point, chopper held) | high_po 0.35/272, 270 kohm | xhigh_po 0.35/2340, about 17 Mohm, one serpentine each | 0.050 uS on each output against 0.71 uS of the output devices at slow_cold (1/14), 0.058 against 1.09 uS at tt (1/19) |
 | CS1, CS2 | none | MIM 7 x 7, 0.1 pF | bypass the sense above about 100 kHz, bottom plate on the output |
 | RLINK | none | high_po 1/10, about 4 kohm | joins the sense node CMS to the CMFB pair's gate CMG; int1_loop opens the common-mode loop across it |
 
@@ -29,6 +29,8 @@ At fast_hot the PMOS half of int1's folded cascode has one Vsg of the output PMO
 - The model's transfer deck ramps A - B up to a probe span of 5 mV and looks for 16 uA of output current after the first 1 % of the ramp. With the restored gain int1 passes 16 uA at about 60 uV at tt, so the current was past the limit before the search began and the model stopped. Fix: a probe span of 2 mV.
 - int1_loop opened the common-mode loop by a current across each sense resistor, which is a series voltage only for a plain resistor. With the bypass capacitor in parallel it is not, so the link resistor RLINK now carries the break.
 - A one-segment RLINK puts both of its terminals on one x, and their metal2 verticals clashed in the layout script. Fix: two segments of 5 um.
+- The sense resistors were first drawn as 60 kit segments of 38 um each, which the extraction gives as 120 xhigh_po devices, each a behavioural body. A converter run then took about 2.5 times its CPU time (the offset deck 15.1 s against 6.0 s with the same resistors as linear elements), which would have put the sign-off past its 300 CPU minutes. Fix: each sense resistor is one serpentine of 60 runs in the layout script, which the extraction gives as one device (l = 2340.36 um); the heads stand lower and the end runs further out, so that the implant around each head clears the guard ring and the bridges.
+- The split DAC resistors left the bridge's nodes between xhigh_po bodies, and the first Newton iteration of the converter's operating point overflowed in their body expression at fast_hot, 85 C, and in the comparator timing bench at two crossing corners. ngspice recovered, but the sign-off fails a run whose log holds an error. Fix: start values for the bridge nodes in modulator.sp and comparator_timing.sp.
 - Scratch decks of this work first ran without ngspice's hsa compatibility mode, which the sign-off sets. The comparator's hvt models then fail their parameter check at -40 C. Scratch decks need `set ngbehavior=hsa` in a .spiceinit beside them.
 
 ## Figures
