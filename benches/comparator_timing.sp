@@ -82,6 +82,11 @@ cdecimator bs 0 5f
 * default reltol, halving the tolerances moved a D crossing by up to 14 ps.
 .option chgtol=1e-15 trtol=1 reltol=1e-4
 
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 save v(clk) v(d) v(xbridge.swa) v(xbridge.swb)

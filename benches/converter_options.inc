@@ -12,3 +12,8 @@
 * (doc/convergence.md). Without the slight damping of the trapezoidal rule
 * (xmu 0.45) the D edges moved by 0.5 ns. KLU is about 11 % faster.
 .option chgtol=5e-16 trtol=1 xmu=0.45 klu
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12

@@ -33,6 +33,11 @@ xrfn OUTN A 0 sky130_fd_pr__res_high_po W=1 L=61 mult=1 m=1
 xrfp OUTP B 0 sky130_fd_pr__res_high_po W=1 L=61 mult=1 m=1
 
 $nodesets
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 set noaskquit

@@ -52,6 +52,11 @@ cbs BS VSS 5f
 cwp OUTP VSS 20f
 cwn OUTN VSS 20f
 
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 set noaskquit

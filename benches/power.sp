@@ -25,6 +25,11 @@ xdut vdd 0 clk en bs sorbit
 * mismatch does.
 .nodeset v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0
 
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 save i(vsupply) v(vdd) v(bs) v(xdut.a)

@@ -445,7 +445,7 @@ set pTracks 25
 set pmosBottom [expr {$pChannelBottom + $pTracks * $trackPitch + 2.4}]
 
 # current sources interdigitated on the axis
-set sources {FA VDD FB VDD FA VDD FB VDD FA VDD FB VDD FA VDD FB VDD FA}
+set sources {FA VDD FB VDD FA VDD FB VDD FA VDD FB VDD FA VDD FB}
 set width [moswidth $sources 3.0]
 mos pfetlvt [expr {-$width / 2.0}] $pmosBottom 8.0 3.0 $sources IREF 0 2
 set pCursor [expr {$width / 2.0 + $deviceGap}]

@@ -19,6 +19,11 @@ rdb db_source db 1k
 
 xbridge vdd 0 enb d db a b bridge
 
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 set noaskquit

@@ -32,6 +32,11 @@ ibody_rdb2 xbridge.xrdb2.t1 xbridge.xrdb2.t2 dc 0 ac 0
 vdummy dummy 0 dc 0 ac 1
 rdummy dummy 0 1k
 
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 set noaskquit

@@ -83,6 +83,11 @@ gstart_b 0 b y1p y1n {gstart/2}
 .ic v(xcore.x1)={x1} v(xcore.x2)={x2} v(xcore.y1)={y1} v(xcore.y2)={y2}
 
 .option reltol=3e-4 chgtol=1e-14
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 set noaskquit

@@ -77,6 +77,11 @@ cwire_iref2 iref2 0 10f
 * A - B averages a few microvolts under millivolt chopper spikes
 .option reltol=1e-4 chgtol=1e-15
 
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 save v(ena) v(inp) v(inn) v(outp) v(outn) v(ph1) v(ph2)

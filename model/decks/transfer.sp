@@ -39,6 +39,11 @@ cd D 0 200f
 cdb DB 0 200f
 .nodeset v(xcomparator.q)={vdd} v(xcomparator.qb)=0
 
+
+* 1 Tohm from every node to ground: no node floats while gmin stepping looks for
+* the operating point, where the xhigh_po body expressions otherwise overflowed.
+* It loads no node by more than a picoampere a volt.
+.option rshunt=1e12
 .control
 set num_threads=1
 set noaskquit
