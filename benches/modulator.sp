@@ -44,9 +44,9 @@ else
   echo "op_status = 0"
   quit 1
 end
-let vbridge = v(xdut.a)
-if abs(vbridge) gt 2.5
-  echo "false operating point: A at $&vbridge V"
+let vbridge = max(max(abs(v(xdut.a)), abs(v(xdut.xbridge.dma))), abs(v(xdut.xbridge.dmb)))
+if vbridge gt 2.5
+  echo "false operating point: a bridge node at $&vbridge V"
   quit 1
 end
 

@@ -158,13 +158,13 @@ C {lab_pin.sym} 420 1370 0 0 {name=l95 sig_type=std_logic lab=VCI}
 C {lab_pin.sym} 420 1430 0 0 {name=l96 sig_type=std_logic lab=TAIL}
 T {0.5/4 lvt: pair drains 0.2 V above the tail} 440 1440 0 0 0 0.2 0.2 {}
 T {folding sources} 0 1710 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MPA L=3 W=8 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MPA L=3 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l97 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 1800 0 0 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1830 0 0 {name=l99 sig_type=std_logic lab=FA}
 C {lab_pin.sym} 20 1770 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {8/3 lvt x7: 4.8 uA fixed share, weak inversion; leaves MPCA about a third of its range at slow_cold} 40 1840 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MPB L=3 W=8 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {8/3 lvt x6: 4.1 uA fixed share, weak inversion; the CMFB sources carry the rest} 40 1840 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MPB L=3 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 1800 0 0 {name=l101 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 420 1800 0 0 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 1830 0 0 {name=l103 sig_type=std_logic lab=FB}
@@ -364,12 +364,12 @@ C {lab_pin.sym} -20 4600 0 0 {name=l237 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 4600 0 0 {name=l238 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 4570 0 0 {name=l239 sig_type=std_logic lab=DR}
 C {lab_pin.sym} 20 4630 0 0 {name=l240 sig_type=std_logic lab=CT}
-C {sky130_fd_pr/nfet_01v8.sym} 400 4600 0 0 {name=MCT L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4600 0 0 {name=MCT L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 4600 0 0 {name=l241 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 4600 0 0 {name=l242 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 4570 0 0 {name=l243 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 420 4630 0 0 {name=l244 sig_type=std_logic lab=VSS}
-T {2/2 x2: 2 uA} 440 4640 0 0 0 0.2 0.2 {}
+T {2/2 x4: 4 uA, so the CMFB spans the bias mirrors' mismatch at slow_cold} 440 4640 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 4600 0 0 {name=MPS L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 4600 0 0 {name=l245 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 820 4600 0 0 {name=l246 sig_type=std_logic lab=VDD}

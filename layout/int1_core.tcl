@@ -194,7 +194,7 @@ foreach spec {
     {nfetlvt 4.0 2.0 {X1 Y1} VBNAB {X2 Y2} VBNAB}
     {nfetlvt 4.0 1.0 {VSS OUTP VSS OUTP} Y1 {VSS OUTN VSS OUTN} Y2}
     {nfetlvt 4.0 1.0 {DS CT} CMG {DR CT} VCM}
-    {nfet 2.0 2.0 {CT VSS} VBN {CT VSS} VBN}
+    {nfet 2.0 2.0 {CT VSS CT} VBN {CT VSS CT} VBN}
     {nfet 0.42 0.15 {Y1 VSS NA} ENAB {Y2 VSS NB} ENAB}
 } {
     lassign $spec type wf l colsLeft gateLeft colsRight gateRight
@@ -445,7 +445,7 @@ set pTracks 25
 set pmosBottom [expr {$pChannelBottom + $pTracks * $trackPitch + 2.4}]
 
 # current sources interdigitated on the axis
-set sources {FA VDD FB VDD FA VDD FB VDD FA VDD FB VDD FA VDD FB}
+set sources {FA VDD FB VDD FA VDD FB VDD FA VDD FB VDD FA}
 set width [moswidth $sources 3.0]
 mos pfetlvt [expr {-$width / 2.0}] $pmosBottom 8.0 3.0 $sources IREF 0 2
 set pCursor [expr {$width / 2.0 + $deviceGap}]

@@ -49,6 +49,11 @@ cwp OUTP 0 20f
 cwn OUTN 0 20f
 .nodeset v(xcomparator.q)={vdd} v(xcomparator.qb)=0
 
+* With its DC feedback int1 has a second operating point, outputs near VSS and
+* inputs pulled low through the feedback, which the operating point at
+* slow_cold, -40 C found: start it with every input and output at mid supply.
+.nodeset v(A)={vdd/2} v(B)={vdd/2} v(SA)={vdd/2} v(OUTP)={vdd/2} v(OUTN)={vdd/2} v(xcore.cms)={vdd/2} v(xcore.cmg)={vdd/2}
+
 
 * 1 Tohm from every node to ground: no node floats while gmin stepping looks for
 * the operating point, where the xhigh_po body expressions otherwise overflowed.
