@@ -33,7 +33,7 @@ xdut vdd 0 clk en bs sorbit
 
 .control
 set num_threads=1
-save v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q) i(vsupply)
+save v(clk) v(bs) v(xdut.a) v(xdut.b) v(xdut.d) v(xdut.db) v(xdut.xreadout.xcomparator.q) i(vsupply) v(xdut.xbridge.dma) v(xdut.xbridge.dmb)
 
 * check the operating point
 op

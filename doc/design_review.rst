@@ -130,7 +130,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
    * - D4
      - The residual offset at 85 C came from the unchopped output stage over the collapsed first-stage gain (127.7 uV worst at fast_hot), and two slow_cold samples stopped at the offset bench's bias check.
      - major
-     - D1's gain, the input pair at 40/2, the output devices and the class-AB pair at four times their area (their mismatch reaches the input through the output chopper's switched capacitance), and a layout script that keeps mirror pairs of nets in mirror-symmetric surroundings (doc/notes/int1_offset_residual.md).
+     - D1's gain, the input pair at 40/2, the CMFB sources at a larger share and a CMFB tail at twice the current (the CMFB ran out of range at slow_cold for some samples), the output devices and the class-AB pair at four times their area (their mismatch reaches the input through the output chopper's switched capacitance), and a layout script that keeps mirror pairs of nets in mirror-symmetric surroundings (doc/notes/int1_offset_residual.md).
      - Locked rows offset and offset_duty at tt and project rows offset_corners and offset_duty_corners at slow_cold and fast_hot, 30 mismatch samples each on the extracted core.
    * - D5
      - The model treated every 1/f term of int1 as chopped, while the class-AB and output stage sit after the output choppers (19.3 nV/rtHz at 10 Hz at fast_hot).

@@ -6,7 +6,8 @@ At fast_hot the PMOS half of int1's folded cascode has one Vsg of the output PMO
 
 | Device | Before | After | Why |
 |---|---|---|---|
-| MPA, MPB | 4/3 x5 | 8/3 x7 | weak inversion, Vdsat 0.15 V at fast_hot, and the CMFB near the middle of its range |
+| MPA, MPB | 4/3 x5 | 8/3 x6 | weak inversion, Vdsat 0.15 V at fast_hot; the CMFB sources carry the rest |
+| MCT | 2/2 x2 | 2/2 x4 | the CMFB's range spans the bias mirrors' mismatch at slow_cold |
 | MPREF and every IREF mirror | 2/2 | 8/2 | same current density as MPA, so the ratios hold |
 | MPCA, MPCB, MPS, MPR | 2/2 | 8/2 | weak inversion like MPA |
 | MPC1, MPC2 | 8/1 | 24/1 | Vdsat 0.1 V at fast_hot |
@@ -31,7 +32,8 @@ At fast_hot the PMOS half of int1's folded cascode has one Vsg of the output PMO
 - A one-segment RLINK puts both of its terminals on one x, and their metal2 verticals clashed in the layout script. Fix: two segments of 5 um.
 - The sense resistors were first drawn as 60 kit segments of 38 um each, which the extraction gives as 120 xhigh_po devices, each a behavioural body. A converter run then took about 2.5 times its CPU time (the offset deck 15.1 s against 6.0 s with the same resistors as linear elements), which would have put the sign-off past its 300 CPU minutes. Fix: each sense resistor is one serpentine of 60 runs in the layout script, which the extraction gives as one device (l = 2340.36 um); the heads stand lower and the end runs further out, so that the implant around each head clears the guard ring and the bridges.
 - The split DAC resistors left the bridge's nodes between xhigh_po bodies, and the first Newton iteration of the converter's operating point overflowed in their body expression at fast_hot, 85 C, and in the comparator timing bench at two crossing corners. ngspice recovered, but the sign-off fails a run whose log holds an error. Fix: start values for the bridge nodes in modulator.sp and comparator_timing.sp.
-- In the CI run of commit 873179e, sample 14 of the offset bench at slow_cold stopped at the bench's own bias check. The CMFB had switched MPCA off and the outputs still sat 114 mV under VDD/2 (CMS 0.699 V against VCM 0.811 V). With MPA at 8/3 x8 the nominal MPCA current at slow_cold was 0.8 uA, 29 % of the CMFB's range, against a spread of about 0.5 uA from the bias mirrors' mismatch, because MNREF, MPN and MPREF each move every NMOS or every PMOS source together. This is the cause of the slow_cold samples that stopped at the bias check before the redesign too: the CMFB, not the check's threshold. Fix: MPA and MPB at x7, which puts MPCA at 1.4 uA at slow_cold (the CMFB pair at 55 % of its tail current), 2.6 uA at tt and 4.1 uA at fast_hot (69 %) on the schematic. A 4/4 MNREF, tried for less mismatch, changed the NMOS mirror ratio through its length (the sinks fell by 38 % at slow_cold) and was dropped.
+- In the CI run of commit 873179e, sample 14 of the offset bench at slow_cold stopped at the bench's own bias check. The CMFB had switched MPCA off and the outputs still sat 114 mV under VDD/2 (CMS 0.699 V against VCM 0.811 V). With MPA at 8/3 x8 the nominal MPCA current at slow_cold was 0.8 uA, 29 % of the CMFB's range, and MNREF, MPN and MPREF each move every NMOS or every PMOS source together, so their mismatch moves the current that the CMFB must make up. This is the cause of the slow_cold samples that stopped at the bias check before the redesign too: the CMFB, not the check's threshold. MPA at x7 (MPCA 1.4 uA of 2.8 uA at slow_cold) then left sample 7 stopped the other way, the CMFB at the top of its range and the outputs 100 mV high. Fix: MPA at x6 and the CMFB tail at x4, which puts MPCA at 1.9 uA of 5.6 uA at slow_cold, 3.3 of 8.5 uA at tt and 5.0 of 12 uA at fast_hot on the schematic. A 4/4 MNREF, tried for less mismatch, changed the NMOS mirror ratio through its length (the sinks fell by 38 % at slow_cold) and was dropped.
+- The model's noise deck closes int1's DC loop through 20 Mohm, and at slow_cold, -40 C its operating point fell into int1's second operating point (outputs at 1.7 mV, inputs at 0.37 V), so the noise read 4.6e-10 V^2/Hz and the model stopped on a loop parameter that was not a number. Fix: start values at mid supply for int1's inputs, outputs and CMFB nodes.
 - The same CI run failed eight runs on an error line in the log: the body expression of an xhigh_po resistor (in the bridge's DAC halves, and once in the int1 sense resistor) overflowed while gmin stepping searched for the operating point of a deck whose bridge floats with EN low. ngspice recovered each time, but the sign-off fails a run whose log holds an error. Fix: `.option rshunt=1e12` in every deck that holds an xhigh_po body, which ties each node to ground through 1 Tohm. It moved the power-down current at fast_hot from 0.4915 to 0.4935 uA and the supply power not at all.
 - Scratch decks of this work first ran without ngspice's hsa compatibility mode, which the sign-off sets. The comparator's hvt models then fail their parameter check at -40 C. Scratch decks need `set ngbehavior=hsa` in a .spiceinit beside them.
 
