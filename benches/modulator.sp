@@ -27,9 +27,12 @@ xdut vdd 0 clk en bs sorbit
 
 * The bridge's nodes sit between xhigh_po bodies, whose behavioural model
 * overflowed in the first iteration of the operating point at fast_hot, 85 C,
-* once each DAC resistor was split at a capacitor. With EN low the bridge is
-* off and they rest at VSS.
+* once each DAC resistor was split at a capacitor, and has a false operating
+* point hundreds of volts away, which gmin stepping found at slow_cold. With EN
+* low the bridge is off and they rest at VSS: the nodesets start the operating
+* point there and the initial conditions hold the transient's there.
 .nodeset v(xdut.xbridge.dma)=0 v(xdut.xbridge.dmb)=0 v(xdut.a)=0 v(xdut.b)=0 v(xdut.xbridge.swa)=0 v(xdut.xbridge.swb)=0
+.ic v(xdut.xbridge.dma)=0 v(xdut.xbridge.dmb)=0
 
 .control
 set num_threads=1
@@ -44,15 +47,16 @@ else
   echo "op_status = 0"
   quit 1
 end
-let vbridge = max(max(abs(v(xdut.a)), abs(v(xdut.xbridge.dma))), abs(v(xdut.xbridge.dmb)))
+
+* run the converter from the transient's own operating point, which the initial
+* conditions hold off the bridge's false one
+let tstop = tenable + clocks * tclock
+tran 10n $&tstop 0 50n
+let vbridge = max(max(abs(v(xdut.a)[0]), abs(v(xdut.xbridge.dma)[0])), abs(v(xdut.xbridge.dmb)[0]))
 if vbridge gt 2.5
   echo "false operating point: a bridge node at $&vbridge V"
   quit 1
 end
-
-* run the converter
-let tstop = tenable + clocks * tclock
-tran 10n $&tstop 0 50n
 rusage all
 shell /usr/bin/python3 $ROOT/benches/simulator_cpu.py
 
