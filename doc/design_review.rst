@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and again by a second reading of the plan against the specification (R and S cases). The first converter was then reviewed by reading its netlists, benches and notes and by short runs of its decks (C cases). Each finding below is a failing case, with its severity, the fix, and the test or run that covers it. Figures in the last column come from the CI run of commit 89b7f13 unless a run is named. A covering test that belongs to a part not built yet says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and arithmetic, and again by a second reading of the plan against the specification (R and S cases). The first converter was then reviewed by reading its netlists, benches and notes and by short runs of its decks (C cases). Each finding below is a failing case, with its severity, the fix, and the test or run that covers it. Figures in the last column of the R, S and C cases come from the CI run of commit 89b7f13, and those of the D cases (the review of the drawn converter) from the CI run of commit 6ba53e3, unless a run is named. A covering test that belongs to a part not built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -116,22 +116,22 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - int1's PMOS cascodes sat in triode at fast_hot (MPC1: Vds 0.149 V against Vdsat 0.155 V), because the folding sources ran in strong inversion and a strong-inversion diode set VCP. The first-stage gain fell from 64.2 to 46.6 dB and the chopped gain to 70.1 dB.
      - blocking
      - The folding sources and every IREF mirror at four times the width (weak inversion), the cascodes at 24/1, and VCP from a diode at the cascodes' current density offset from VDD by a high_po resistor that carries the VBN mirror's PTAT current, so the folding sources keep about twice their Vdsat. The NMOS cascodes at 4/1 (doc/notes/int1_headroom_redesign.md).
-     - Project row int1_headroom (headroom bench: the smallest Vds - Vdsat of the folding, cascode and reference devices, on the extracted core, at least 60 mV at every corner; ``make crossings`` runs it at the crossing corners) and project row int1_chopped_gain, now at least 80 dB.
+     - Project row int1_headroom (headroom bench: the smallest Vds - Vdsat of the folding, cascode and reference devices, on the extracted core, at least 60 mV at every corner; ``make crossings`` runs it at the crossing corners): 101.6, 82.4 and 89.4 mV at tt, slow_cold and fast_hot. Project row int1_chopped_gain, now at least 80 dB: 97.8, 98.1 and 95.7 dB, and 94 to 100 dB at the crossing corners (doc/crossings.md).
    * - D2
      - The CMFB sense resistors (about 270 kohm) loaded each output with 3.7 uS against 1.5 uS of the output devices at fast_hot, so the output stage gave 19 to 25 dB.
      - major
      - xhigh_po sense resistors of about 17 Mohm, one serpentine each (1/14 of the output devices' conductance at slow_cold, 1/19 at tt) with 0.1 pF MIM bypass capacitors, bottom plate on the output. A 4 kohm link resistor between the sense node and the CMFB pair's gate carries the common-mode loop's probe, because a current across an R||C sense is not a series voltage.
-     - Rows phase_margin_cm and phase_margin_dm on the extracted core (int1_loop bench) and project row int1_chopped_gain.
+     - Rows phase_margin_cm and phase_margin_dm on the extracted core (int1_loop bench): 81.8, 78.9 and 80.1 deg common mode, 79.6, 68.2 and 75.2 deg differential, and project row int1_chopped_gain.
    * - D3
      - Each NRZ DAC edge stepped the current into a virtual ground faster than int1 could follow, and the class-AB stage made the resulting charge depend on the signal (3.6 to 17.7 fC a pair at fast_hot).
      - blocking
      - Each Rdac in two halves with 2 pF of MIM from the midpoint to VSS (about 100 ns at tt), in the converter's bridge and in the bench bridge that the ends bench and the model's edge deck use (doc/notes/dac_edge_shaping.md).
-     - The model's edge deck prints the largest edge charge a pair over mu and temperature (project row edge_charge, at most 0.3 fC, open in ``signoff/pending``), the ends and modulator benches print vg_peak_mv, and rows resolution and readout_error judge the model.
+     - The model's edge deck prints the largest edge charge a pair over mu and temperature (project row edge_charge, at most 0.3 fC): 0.88, 1.46 and 1.05 fC, open in ``signoff/pending``, mostly from the layout's couplings. The ends and modulator benches print vg_peak_mv (25 to 41 mV, from 97 to 143 mV), and rows resolution and readout_error judge the model: 1.76 mK and 5.4 mK worst as simulated, 0.34 and 1.83 mK on the card.
    * - D4
      - The residual offset at 85 C came from the unchopped output stage over the collapsed first-stage gain (127.7 uV worst at fast_hot), and two slow_cold samples stopped at the offset bench's bias check.
      - major
-     - D1's gain, the input pair at 40/2, the CMFB sources at a larger share and a CMFB tail at twice the current (the CMFB ran out of range at slow_cold for some samples), the output devices and the class-AB pair at four times their area (their mismatch reaches the input through the output chopper's switched capacitance), and a layout script that keeps mirror pairs of nets in mirror-symmetric surroundings (doc/notes/int1_offset_residual.md).
-     - Locked rows offset and offset_duty at tt and project rows offset_corners and offset_duty_corners at slow_cold and fast_hot, 30 mismatch samples each on the extracted core.
+     - D1's gain, the input pair at 40/2, the CMFB sources at a larger share and a CMFB tail at twice the current (the CMFB ran out of range at slow_cold for some samples, which stopped them at the bench's bias check), the output devices and the class-AB pair at four times their area (their mismatch reaches the input through the output chopper's switched capacitance), and a layout script that keeps mirror pairs of nets in mirror-symmetric surroundings (doc/notes/int1_offset_residual.md).
+     - Locked rows offset and offset_duty at tt and project rows offset_corners and offset_duty_corners at slow_cold and fast_hot, 30 mismatch samples each on the extracted core: offset 17.6, 30.6 and 24.2 uV, offset_duty 26.3, 45.2 and 28.2 uV, every sample biased. The goal of 25 uV is not met at every corner (pending offset_margin and offset_duty_margin).
    * - D5
      - The model treated every 1/f term of int1 as chopped, while the class-AB and output stage sit after the output choppers (19.3 nV/rtHz at 10 Hz at fast_hot).
      - minor

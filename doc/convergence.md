@@ -7,5 +7,5 @@ clocks and the sinc2 average of the last 400 clocks.
 
 | Corner | Temperature (C) | Halved | First 30 bits agree | Bits agree up to | D edge shift (ns) | Average | Average, halved | Difference | Retiming misses | D rise / fall after CLK (ns) | CPU of both runs (min) | Converged |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | chgtol, trtol | no | 4 | 0.009 | 0.46465 | 0.46468 | 2.5e-05 | 0 / 0 | 21.70 / 21.40 | 43 | no |
-| fast_hot | 85 | chgtol, trtol | no | 9 | 0.006 | 0.54455 | 0.54460 | 5.0e-05 | 0 / 0 | 18.04 / 17.82 | 37 | no |
+| tt | -40 | chgtol, trtol | yes | 242 | 0.006 | 0.46460 | 0.46460 | 0.0e+00 | 0 / 0 | 21.70 / 21.40 | 23 | yes |
+| fast_hot | 85 | chgtol, trtol | yes | 334 | 0.005 | 0.54455 | 0.54455 | 0.0e+00 | 0 / 0 | 18.04 / 17.82 | 21 | yes |

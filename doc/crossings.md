@@ -5,7 +5,7 @@ Each block's shortest bench ran once at each corner of benches/crossings.toml,
 with int1_core extracted from its layout and every other cell from its schematic,
 as signoff/sorbit.toml gives them (signoff words its verdicts 'on the schematic'),
 and every row of signoff/sorbit.toml on the bench's figures is judged as
-signoff sim judges it there. The tree was commit 3d102dd with 1 changed files.
+signoff sim judges it there. The tree was commit 6ba53e3 with 3 changed files.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -16,28 +16,28 @@ signoff sim judges it there. The tree was commit 3d102dd with 1 changed files.
 
 | Blocks | Bench | Figure or row | ss_cold_high_supply | ff_hot_low_supply | ss_res_cap_low | ff_res_cap_high |
 |---|---|---|---|---|---|---|
-| int1_core | int1_loop | figure pm_dm_deg | 80.485 | 78.433 | 71.906 | 85.577 |
-| int1_core | int1_loop | figure pm_cm_deg | 89.101 | 87.63 | 86.447 | 90.317 |
-| int1_core | int1_loop | row phase_margin_cm | met on the schematic: 89.1012 deg (at least 55) | met on the schematic: 87.6305 deg (at least 55) | met on the schematic: 86.4471 deg (at least 55) | met on the schematic: 90.3169 deg (at least 55) |
-| int1_core | int1_loop | row phase_margin_dm | met on the schematic: 80.4848 deg (at least 55) | met on the schematic: 78.4325 deg (at least 55) | met on the schematic: 71.9063 deg (at least 55) | met on the schematic: 85.5773 deg (at least 55) |
-| int1_core, clkgen | int1_gain | figure gain_db | 99.924 | 94.21 | 99.771 | 96.859 |
+| int1_core | int1_loop | figure pm_dm_deg | 80.809 | 78.807 | 72.416 | 85.799 |
+| int1_core | int1_loop | figure pm_cm_deg | 83.387 | 80.591 | 79.925 | 83.334 |
+| int1_core | int1_loop | row phase_margin_cm | met on the schematic: 83.3868 deg (at least 55) | met on the schematic: 80.5909 deg (at least 55) | met on the schematic: 79.9246 deg (at least 55) | met on the schematic: 83.334 deg (at least 55) |
+| int1_core | int1_loop | row phase_margin_dm | met on the schematic: 80.8088 deg (at least 55) | met on the schematic: 78.807 deg (at least 55) | met on the schematic: 72.416 deg (at least 55) | met on the schematic: 85.7991 deg (at least 55) |
+| int1_core, clkgen | int1_gain | figure gain_db | 99.268 | 93.567 | 99.148 | 96.454 |
 | int1_core, clkgen | int1_gain | figure gain_sign | 1 | 1 | 1 | 1 |
-| int1_core, clkgen | int1_gain | row int1_chopped_gain | met on the schematic: 99.9245 dB (at least 80) | met on the schematic: 94.2104 dB (at least 80) | met on the schematic: 99.7708 dB (at least 80) | met on the schematic: 96.8586 dB (at least 80) |
+| int1_core, clkgen | int1_gain | row int1_chopped_gain | met on the schematic: 99.2677 dB (at least 80) | met on the schematic: 93.5669 dB (at least 80) | met on the schematic: 99.1482 dB (at least 80) | met on the schematic: 96.4535 dB (at least 80) |
 | int2 | int2_loop | figure pm_cm_deg | 82.858 | 81.555 | 80.22 | 83.078 |
 | int2 | int2_loop | row int2_phase_margin_cm | met on the schematic: 82.8577 deg (at least 45) | met on the schematic: 81.5547 deg (at least 45) | met on the schematic: 80.2199 deg (at least 45) | met on the schematic: 83.0782 deg (at least 45) |
-| comparator, clkgen, bridge | comparator_timing | figure d_spread_ps | 0.45 | failed: ngspice: Error: 5.74417e+272, 2 out of range for ^; see build/crossings/comparator_timing/ff_hot_low_supply/spec/compara | failed: ngspice: Error: 7.05912e+236, 2 out of range for ^, Error: 7.05912e+236, 2 out of range for ^ and 1 more; see build/cros | 0.35 |
-| comparator, clkgen, bridge | comparator_timing | figure switch_rise_spread_ps | 0.39 | failed: ngspice: Error: 5.74417e+272, 2 out of range for ^; see build/crossings/comparator_timing/ff_hot_low_supply/spec/compara | failed: ngspice: Error: 7.05912e+236, 2 out of range for ^, Error: 7.05912e+236, 2 out of range for ^ and 1 more; see build/cros | 0.35 |
-| comparator, clkgen, bridge | comparator_timing | figure switch_fall_spread_ps | 0.45 | failed: ngspice: Error: 5.74417e+272, 2 out of range for ^; see build/crossings/comparator_timing/ff_hot_low_supply/spec/compara | failed: ngspice: Error: 7.05912e+236, 2 out of range for ^, Error: 7.05912e+236, 2 out of range for ^ and 1 more; see build/cros | 0.36 |
-| comparator, clkgen, bridge | comparator_timing | row comparator_timing | met on the schematic: 0.45 ps (at most 25) | failed: ngspice: Error: 5.74417e+272, 2 out of range for ^; see build/crossings/comparator_timing/ff_hot_low_supply/spec/compara | failed: ngspice: Error: 7.05912e+236, 2 out of range for ^, Error: 7.05912e+236, 2 out of range for ^ and 1 more; see build/cros | met on the schematic: 0.35 ps (at most 25) |
-| bias, bridge | startup | figure settle_us | 4.2806 | 4.6011 | 4.5474 | 4.015 |
-| bias, bridge | startup | row startup | met on the schematic: 4.28065 us (at most 50) | met on the schematic: 4.60106 us (at most 50) | met on the schematic: 4.54739 us (at most 50) | met on the schematic: 4.01497 us (at most 50) |
-| int1_core, bias | headroom | figure headroom_mv | 100.18 | 101.94 | 121.32 | 83.88 |
-| int1_core, bias | headroom | figure mpa_mv | 116.32 | 139.7 | 121.32 | 136.82 |
-| int1_core, bias | headroom | figure mpb_mv | 116.33 | 139.69 | 121.34 | 136.82 |
-| int1_core, bias | headroom | figure mpc1_mv | 552.04 | 132.53 | 425.44 | 241.58 |
-| int1_core, bias | headroom | figure mpc2_mv | 552.03 | 132.53 | 425.44 | 241.58 |
-| int1_core, bias | headroom | figure mna_mv | 100.18 | 101.94 | 132.56 | 83.88 |
-| int1_core, bias | headroom | figure mnb_mv | 100.18 | 101.94 | 132.56 | 83.88 |
-| int1_core, bias | headroom | figure mnc1_mv | 303.15 | 110.78 | 181.57 | 200.25 |
-| int1_core, bias | headroom | figure mnc2_mv | 303.15 | 110.78 | 181.57 | 200.25 |
-| int1_core, bias | headroom | row int1_headroom | met on the schematic: 100.18 mV (at least 60) | met on the schematic: 101.94 mV (at least 60) | met on the schematic: 121.32 mV (at least 60) | met on the schematic: 83.88 mV (at least 60) |
+| comparator, clkgen, bridge | comparator_timing | figure d_spread_ps | 0.42 | 0.38 | 0.42 | 0.34 |
+| comparator, clkgen, bridge | comparator_timing | figure switch_rise_spread_ps | 0.37 | 0.38 | 0.34 | 0.32 |
+| comparator, clkgen, bridge | comparator_timing | figure switch_fall_spread_ps | 0.4 | 0.34 | 0.44 | 0.35 |
+| comparator, clkgen, bridge | comparator_timing | row comparator_timing | met on the schematic: 0.42 ps (at most 25) | met on the schematic: 0.38 ps (at most 25) | met on the schematic: 0.42 ps (at most 25) | met on the schematic: 0.34 ps (at most 25) |
+| bias, bridge | startup | figure settle_us | 4.2339 | 4.598 | 4.5403 | 4.0066 |
+| bias, bridge | startup | row startup | met on the schematic: 4.23387 us (at most 50) | met on the schematic: 4.59799 us (at most 50) | met on the schematic: 4.54027 us (at most 50) | met on the schematic: 4.00663 us (at most 50) |
+| int1_core, bias | headroom | figure headroom_mv | 99.08 | 101.98 | 95.34 | 83.9 |
+| int1_core, bias | headroom | figure mpa_mv | 116.41 | 139.6 | 121.31 | 136.79 |
+| int1_core, bias | headroom | figure mpb_mv | 116.4 | 139.59 | 121.33 | 136.79 |
+| int1_core, bias | headroom | figure mpc1_mv | 550.9 | 129.62 | 423.59 | 239.01 |
+| int1_core, bias | headroom | figure mpc2_mv | 550.9 | 129.62 | 423.57 | 239.01 |
+| int1_core, bias | headroom | figure mna_mv | 100.19 | 101.98 | 132.57 | 83.9 |
+| int1_core, bias | headroom | figure mnb_mv | 100.19 | 101.98 | 132.57 | 83.9 |
+| int1_core, bias | headroom | figure mnc1_mv | 304.03 | 113.23 | 183.1 | 202.27 |
+| int1_core, bias | headroom | figure mnc2_mv | 304.03 | 113.22 | 183.1 | 202.27 |
+| int1_core, bias | headroom | row int1_headroom | met on the schematic: 99.08 mV (at least 60) | met on the schematic: 101.98 mV (at least 60) | met on the schematic: 95.34 mV (at least 60) | met on the schematic: 83.9 mV (at least 60) |
