@@ -116,7 +116,7 @@ The plan was reviewed before design work by reading and arithmetic, and again by
      - int1's PMOS cascodes sat in triode at fast_hot (MPC1: Vds 0.149 V against Vdsat 0.155 V), because the folding sources ran in strong inversion and a strong-inversion diode set VCP. The first-stage gain fell from 64.2 to 46.6 dB and the chopped gain to 70.1 dB.
      - blocking
      - The folding sources and every IREF mirror at four times the width (weak inversion), the cascodes at 24/1, and VCP from a diode at the cascodes' current density offset from VDD by a high_po resistor that carries the VBN mirror's PTAT current, so the folding sources keep about twice their Vdsat. The NMOS cascodes at 4/1 (doc/notes/int1_headroom_redesign.md).
-     - Project row int1_headroom (headroom bench: the smallest Vds - Vdsat of the folding, cascode and reference devices, on the extracted core, at least 60 mV at every corner; ``make crossings`` runs it at the crossing corners): 101.6, 82.4 and 89.4 mV at tt, slow_cold and fast_hot. Project row int1_chopped_gain, now at least 80 dB: 97.8, 98.1 and 95.7 dB, and 94 to 100 dB at the crossing corners (doc/crossings.md).
+     - Project row int1_headroom (headroom bench: the smallest Vds - Vdsat of the folding, cascode and reference devices, on the extracted core, at least 60 mV at every corner; ``make crossings`` runs it at the crossing corners): 101.6, 82.4 and 89.4 mV at tt, slow_cold and fast_hot. Project row int1_chopped_gain, now at least 80 dB: 97.8, 98.1 and 95.7 dB, and 93.6 to 99.3 dB at the crossing corners, where the smallest saturation margin is 83.9 mV (doc/crossings.md).
    * - D2
      - The CMFB sense resistors (about 270 kohm) loaded each output with 3.7 uS against 1.5 uS of the output devices at fast_hot, so the output stage gave 19 to 25 dB.
      - major

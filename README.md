@@ -67,7 +67,7 @@ These are the commands, with the time each took on an 8-core machine:
 
     make                # netlists, the int1 core layout, the decimator's benches and flow, and the converter once at tt and 27 C (about 9 minutes)
     make test           # the unit tests of the model and the measurement scripts (under 1 minute)
-    make check          # make test, then signoff run on every configuration in signoff/ (about 20 minutes, 103 CPU minutes)
+    make check          # make test, then signoff run on every configuration in signoff/ (about 23 minutes, 125 to 148 CPU minutes)
     make decimator      # the decimator's Icarus benches and its OpenROAD flow on sky130hd (about 2 CPU minutes)
 
 `make` prints the sinc2-weighted bitstream average over 400 clocks, the ideal average from the replica bridges, their difference (`error`), the retiming misses, the supply power and the CPU time of the run. It exits 0 whenever the run gave its figures, and judging the rows is the work of `make check`. CI runs `.ci/run`, which installs what it uses, calls `make check`, prints `signoff/pending`, and ends with the CPU and wall-clock minutes of every sign-off run, of all together, and of the five longest simulations.
@@ -80,50 +80,76 @@ ngspice drops the temperature coefficient of the res_xhigh_po body, so the simul
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit 89b7f13 with an empty HOME (`signoff run` on signoff/sorbit.toml and signoff/int1_core.toml, read from their run folders), unless a line names another run. Transistor figures are ngspice runs with the int1 core extracted from its layout (capacitance only) and every other block from its schematic, which the table marks schematic or extracted by the block that a row judges. Model figures come from the Python model (model/), which takes its parameters from block simulations at the same corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The converter runs use the options of benches/converter_options.inc, which `make convergence` proved on this circuit at tt, -40 C and at fast_hot (doc/convergence.md). Every converter run had zero retiming misses and zero D glitches.
+Every figure in this section comes from one run of `.ci/run` on a fresh clone of commit 6ba53e3 with an empty HOME (`signoff run` on signoff/sorbit.toml and signoff/int1_core.toml, read from their run folders), unless a line names another run. Transistor figures are ngspice runs with the int1 core extracted from its layout (capacitance only) and every other block from its schematic. Model figures come from the Python model (model/), which takes its parameters from block simulations at the same corner. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_hot (ff, 1.98 V, 85 C, res and cap low). The converter runs use the options of benches/converter_options.inc, which `make convergence` checked on this circuit (doc/convergence.md). Every converter run had zero retiming misses and zero D glitches.
 
-| Row | Source | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| resolution: rms of 10 ms conversions, simulated / card | model | at most 5 mK | 1.55 / 0.39 | 5.09 / 0.96 | 1.15 / 0.43 | open (tool:, card stands in) |
-| readout_error: after a first-order fit, simulated / card | model | at most 20 mK | 3.3 / 2.6 | 6.1 / 1.5 | 26.1 / 7.3 | open (tool:, card stands in) |
-| range_low, range_high: bitstream average on the card | model | 0.15 to 0.85 | 0.338 to 0.633 | 0.354 to 0.654 | 0.349 to 0.629 | met |
-| resolution_stretch (stretch) | model | at most 1 mK | 1.55 | 5.09 | 1.15 | missed |
-| supply_sensitivity (stretch), simulated | model | at most 50 mK/V | 463 | 473 | 465 | missed |
-| agreement: transistor sinc2 average against the model's | transistors, model | at most 0.01 | 7.5e-05 | 5.0e-05 | 7.5e-05 | met |
-| function: sinc2 average against the ideal, whole converter | transistors | at most 0.01 | 2.9e-05 | 6.5e-05 | 8.4e-05 | met |
-| function_typical: the same at tt, -40 and 85 C | transistors | at most 0.01 | 4.0e-05, 1.7e-05 |  |  | met |
-| function_corners: readout at mu = 0.15 and 0.85, card currents | transistors | at most 0.01 | 8.1e-05, 1.1e-05 | 7.8e-05, 6.2e-05 | 1.5e-06, 1.4e-04 | met |
-| retiming, retiming_temperatures, retiming_ends (project rows) | transistors | 0 of 400 | 0 | 0 | 0 | met |
-| offset: residual offset of int1 from the bridge impedance, worst of 30 mismatch samples | schematic, extracted core | at most 50 uV | 15.7 uV | 14.0 uV, 2 samples stop | 91.8 uV | met as judged at tt; the other corners stand in `signoff/pending` |
-| offset_duty: the same at 49.7 and 50.3 % CLK duty (project row) | schematic, extracted core | at most 50 uV | 32.2, 36.9 uV |  |  | met |
-| phase_margin_dm: int1 differential loop | extracted | at least 55 deg | 81.2 | 70.5 | 78.1 | met |
-| phase_margin_cm: int1 common-mode loop | extracted | at least 55 deg | 64.6 | 69.3 | 58.3 | met |
-| int2_phase_margin_cm: int2 common-mode loop | schematic | at least 45 deg | 81.9 | 83.7 | 79.8 | met |
-| startup: EN rising to every bias current within 1 % | transistors | at most 50 us | 4.42 | 8.16 | 4.34 | met |
-| power: supply power at 1.8 V and 27 C, by process | transistors | at most 250 uW | 122.9 (tt) | 106.6 (ss) | 145.9 (ff) | met |
-| enable_off_current: supply current with EN low (project row) | transistors | at most 1 uA | 0.203 | 0.113 | 0.512 | met |
-| comparator_timing: spread of the D crossing over 1 to 300 mV (project row) | schematic | at most 25 ps |  | 0.58 |  | met |
-| int1_chopped_gain: int1 gain with its choppers running (project row) | extracted | at least 70 dB | 82.2 | 89.8 | 70.1 | met |
-| decimator_bench, decimator_reset: failures and unknown outputs | RTL, Icarus | 0 | 0, 0 |  |  | met |
-| decimator_violations, setup and hold slack: routed on sky130hd, slow and fast corners, 5 % derate | OpenROAD | 0, at least 0 ns | 0, 896.4 ns, 0.094 ns |  |  | met |
+### Margins
 
-`signoff run signoff/sorbit.toml` ended SIGNOFF OPEN: 24 of its 26 rows met, and the two model rows resolution and readout_error open, each only in its simulated reading. The stretch rows are printed and missed. The drawn core (signoff/int1_core.toml) ended SIGNOFF PASS: DRC is clean in KLayout and Magic, LVS matches the schematic, and the cell is 342.7 by 102.7 um (35,248 um2). All four planted faults were caught: an output chopper gate on the wrong phase (LVS of the core), D driven from the latch (comparator_timing, 350.0 ps), both Rn drawn 1 um wide (range_low, 0.126 to 0.142) and a decimation window one clock short (decimator_bench, 302 failures).
+The margin of a row is its distance to the limit as a fraction of the limit, from its worst figure over the corners. Twice the margin means a figure at half the limit, or for the phase margins at least 60 deg. The table is doc/margins.md, which `make margins` generates from the run's reports.
 
-The row offset is locked at every corner, but the sign-off draws a row's mismatch samples at the typical corner unless the row names its corners, so it judges this one at tt alone. The offset bench with the same 30 seeds at the other corners (`signoff sim signoff/sorbit.toml offset --corner slow_cold,fast_hot` on the same circuits) reads 91.8 uV at fast_hot, and at slow_cold two samples stop at the bench's own bias check. Both stand in `signoff/pending` as offset_every_corner, with their cause in int1.
+| Row | Limit | Worst figure | Margin | Corner | Source | Run |
+| --- | --- | --- | --- | --- | --- | --- |
+| resolution | at most 5 mK rms | 1.764 mK rms | 65 % | slow_cold | model, model bench | CI run of commit 6ba53e3 |
+| readout_error | at most 20 mK | 5.398 mK | 73 % | slow_cold | model, model bench | CI run of commit 6ba53e3 |
+| offset | at most 50 uV | 17.63 uV | 65 % | tt sample 16 | schematic, offset bench | CI run of commit 6ba53e3 |
+| phase_margin_dm | at least 55 deg | 68.17 deg | 24 % | slow_cold | extracted layout, int1_loop bench | CI run of commit 6ba53e3 |
+| phase_margin_cm | at least 55 deg | 78.9 deg | 43 % | slow_cold | extracted layout, int1_loop bench | CI run of commit 6ba53e3 |
+| agreement | at most 0.01 | 2.5e-05 | 100 % | tt | transistors, modulator bench | CI run of commit 6ba53e3 |
+| power | at most 250 uW | 152.7 uW | 39 % | fast_hot temp=27 vdd=1.8 | transistors, power bench | CI run of commit 6ba53e3 |
+| range_low | at least 0.15 | 0.3381 | 125 % | tt | model, model bench | CI run of commit 6ba53e3 |
+| range_high | at most 0.85 | 0.6536 | 23 % | slow_cold | model, model bench | CI run of commit 6ba53e3 |
+| function | at most 0.01 | 3.108e-05 | 100 % | fast_hot | transistors, modulator bench | CI run of commit 6ba53e3 |
+| function_typical | at most 0.01 | 3.26e-05 | 100 % | tt temp=-40 | transistors, modulator bench | CI run of commit 6ba53e3 |
+| function_corners | at most 0.01 | 0.000194 | 98 % | fast_hot mu=0.85 | transistors, ends bench | CI run of commit 6ba53e3 |
+| int2_phase_margin_cm | at least 45 deg | 79.85 deg | 77 % | fast_hot | schematic, int2_loop bench | CI run of commit 6ba53e3 |
+| startup | at most 50 us | 8.158 us | 84 % | slow_cold | transistors, startup bench | CI run of commit 6ba53e3 |
+| decimator_bench | at most 0 | 0 | 0 (limit 0) | tt | logic, decimator bench | CI run of commit 6ba53e3 |
+| decimator_reset | at most 0 | 0 | 0 (limit 0) | tt | logic, decimator bench | CI run of commit 6ba53e3 |
+| decimator_violations | at most 0 | 0 | 0 (limit 0) | tt | logic, decimator_flow bench | CI run of commit 6ba53e3 |
+| decimator_setup_slack | at least 0 ns | 896.4 ns | 896.4 ns (limit 0) | tt | logic, decimator_flow bench | CI run of commit 6ba53e3 |
+| decimator_hold_slack | at least 0 ns | 0.0937 ns | 0.0937 ns (limit 0) | tt | logic, decimator_flow bench | CI run of commit 6ba53e3 |
+| int1_core: phase_margin_dm | at least 55 deg | 68.17 deg | 24 % | slow_cold | extracted layout, int1_loop bench | CI run of commit 6ba53e3 |
 
-The simulated reading of the model has a quarter of the card's sensitivity, so the same error in mu reads four times larger in mK, and the row takes the worse reading. The resolution at slow_cold is set at -12.9 C, where mu crosses 1/2 and the DAC edge charge makes the number of edges in a window swing (doc/notes/model_edge_charge_tones.md), and the readout error at fast_hot by int1's gain, one offset sample and the edge charge at 85 C. The supply sensitivity comes from the voltage coefficient of the xhigh_po bodies (doc/notes/model_supply_sensitivity.md). The resolution is an estimate from `.noise` runs with the chopper held, because ngspice has no periodic noise analysis.
+The model reads resolution and readout error twice, as ngspice simulates the xhigh_po body (without its temperature coefficient) and with the kit card's coefficient restored. The row takes the worse. A die follows the card reading.
 
-The ends bench scales every xhigh_po length of its bridge by the card's temperature factor at the run temperature, so the readout there carries the card's DAC and bridge currents. The modulator bench reads the converter's own bridge as ngspice simulates it, which keeps mu between 0.46 and 0.54. Its post script also runs the loop model for the same 400 clocks from the replica currents of its deck and prints model_average and agreement. Both benches print the earliest and latest BS edge after CLK rises (17.6 ns at fast_hot to 30.5 ns at slow_cold), which the decimator's timing constraints hold, and the modulator prints its supply power at the corner's own supply and temperature: 122.9 uW at tt, 77.2 uW at slow_cold, 186.1 uW at fast_hot, and 108.9 and 134.7 uW at tt at -40 and 85 C.
+| Row | Limit | Simulated | Margin | Corner | Card | Margin | Corner |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| resolution | at most 5 mK rms | 1.764 mK rms | 65 % | slow_cold | 0.3439 mK rms | 93 % | slow_cold |
+| readout_error | at most 20 mK | 5.398 mK | 73 % | slow_cold | 1.827 mK | 91 % | fast_hot |
 
-The modulator and ends benches also print the virtual-ground swing: vg_settled_mv is the largest A - B a quarter period after CLK falls, and vg_peak_mv includes the transient after each DAC edge.
+### Rows by corner
 
-| Run | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| modulator, mu near 0.5 | 1.9 mV (121 mV peak) at -40 C, 1.7 mV (121 mV peak) at 27 C, 1.9 mV (123 mV peak) at 85 C | 1.8 mV (124 mV peak) | 2.5 mV (135 mV peak) |
-| ends, mu = 0.15 | 2.8 mV (111 mV peak) | 2.4 mV (99 mV peak) | 4.1 mV (142 mV peak) |
-| ends, mu = 0.85 | 2.9 mV (110 mV peak) | 2.4 mV (97 mV peak) | 4.1 mV (143 mV peak) |
+| Row | Source | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| resolution, simulated / card | model | at most 5 mK (stretch 1 mK) | 1.04 / 0.26 | 1.76 / 0.34 | 0.70 / 0.22 |
+| readout_error, simulated / card | model | at most 20 mK | 3.12 / 0.41 | 5.40 / 1.20 | 3.48 / 1.83 |
+| range_low to range_high, card | model | 0.15 to 0.85 | 0.338 to 0.633 | 0.354 to 0.654 | 0.349 to 0.629 |
+| supply_sensitivity (stretch), simulated / card | model | at most 50 mK/V | 464 / 123 | 475 / 121 | 464 / 129 |
+| edge_charge: largest DAC edge charge a pair (project row) | model | at most 0.3 fC | 0.88 | 1.46 | 1.05 |
+| function: sinc2 average against the ideal | transistors | at most 0.01 | 2.2e-05 | 9.1e-06 | 3.1e-05 |
+| function_typical: tt at -40 and 85 C | transistors | at most 0.01 | 3.3e-05, 6.2e-06 | | |
+| function_corners: readout at mu = 0.15 and 0.85 | transistors | at most 0.01 | 2.7e-05, 1.8e-04 | 3.9e-05, 7.3e-05 | 8.5e-05, 1.9e-04 |
+| agreement: transistor average against the model's | transistors, model | at most 0.01 | 2.5e-05 | 2.5e-05 | 0 |
+| offset: worst of 30 mismatch samples | extracted core | at most 50 uV | 17.6 | 30.6 | 24.2 |
+| offset_duty at 49.7 and 50.3 % duty | extracted core | at most 50 uV | 26.3 | 45.2 | 28.2 |
+| phase_margin_dm / phase_margin_cm | extracted | at least 55 deg | 79.6 / 81.8 | 68.2 / 78.9 | 75.2 / 80.1 |
+| int1_chopped_gain (project row) | extracted | at least 80 dB | 97.8 | 98.1 | 95.7 |
+| int1_headroom: smallest Vds - Vdsat (project row) | extracted | at least 60 mV | 101.6 | 82.4 | 89.4 |
+| int2_phase_margin_cm | schematic | at least 45 deg | 81.9 | 83.7 | 79.9 |
+| startup | transistors | at most 50 us | 4.43 | 8.16 | 4.34 |
+| power at 1.8 V and 27 C, by process | transistors | at most 250 uW | 129.2 | 111.7 | 152.7 |
+| enable_off_current (project row) | transistors | at most 1 uA | 0.254 | 0.144 | 0.567 |
+| comparator_timing (project row) | schematic | at most 25 ps | | 0.63 | |
+| retiming rows (project rows) | transistors | 0 of 400 clocks | 0 | 0 | 0 |
+| decimator_bench, decimator_reset | RTL, Icarus | 0 | 0, 0 | | |
+| decimator_violations, setup and hold slack, 5 % derate | OpenROAD | 0, at least 0 ns | 0, 896.4 ns, 0.094 ns | | |
 
-int1 was designed to hold the settled virtual grounds within 2 mV. It does near mu = 0.5 at tt and slow_cold, but not at fast_hot or at the ends of the range with the card's currents, which stands in `signoff/pending` as int1_virtual_ground_ends.
+The offset rows at tt are the locked rows offset and offset_duty. The sign-off draws a locked row's mismatch samples at the typical corner only, so the project rows offset_corners and offset_duty_corners draw the same 30 samples at slow_cold and fast_hot.
+
+`signoff run signoff/sorbit.toml` ended SIGNOFF OPEN: 29 of its 30 rows met, and the project row edge_charge open (in `signoff/pending`). The stretch rows are printed: resolution_stretch is met on the card at every corner (0.26, 0.34 and 0.22 mK) but not as simulated at slow_cold, and supply_sensitivity is missed. The drawn core (signoff/int1_core.toml) ended SIGNOFF PASS: DRC is clean in KLayout and Magic, LVS matches the schematic, and the cell is 544.9 by 113.1 um (61,187 um2 by the sign-off's count). All four planted faults were caught: an output chopper gate on the wrong phase (LVS of the core), D driven from the latch (comparator_timing), both Rn drawn 1 um wide (range_low) and a decimation window one clock short (decimator_bench). The offset figures of the margins table come from the extracted core, although the locked row's text says schematic.
+
+The modulator and ends benches also print the virtual-ground swing: vg_settled_mv is the largest A - B a quarter period after CLK falls, and vg_peak_mv includes the transient after each DAC edge. With each DAC resistor split around 2 pF of MIM the peaks fell from 97 to 143 mV to 25 to 41 mV. The settled value reads 3.0 to 3.5 mV in the modulator runs and 4.3 to 6.2 mV at the range ends, above int1's 2 mV design value, because the shaped edges have not decayed fully a quarter period later (pending int1_virtual_ground_ends). The modulator prints its supply power at each corner's own supply and temperature: 128.7 uW at tt, 80.2 uW at slow_cold and 194.9 uW at fast_hot, and 113.7 and 141.2 uW at tt at -40 and 85 C. BS follows CLK by 17.6 ns at fast_hot to 30.5 ns at slow_cold.
+
+Twice the margin was met by readout_error (card and simulated), resolution on the card (the stretch row's 1 mK too), both phase margins (at least 60 deg) and offset at tt and fast_hot. It was not met by offset at slow_cold (30.6 uV against 25), offset_duty (26.3 to 45.2 uV against 25) and the edge charge (0.88 to 1.46 fC against 0.3), which stand in `signoff/pending` with their attempts, and the simulated resolution at slow_cold (1.76 mK) misses the stretch row.
 
 The datasheet is doc/datasheet.md.
 
@@ -133,20 +159,20 @@ These runs are make targets whose records are committed:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make convergence` | the modulator bench at tt, -40 C and at fast_hot, then the same decks with chgtol and trtol halved | doc/convergence.md, generated; both points converged on the final circuit (D edges within 6 ps, averages equal) |
+| `make convergence` | the modulator bench at tt, -40 C and at fast_hot, then the same decks with chgtol and trtol halved | doc/convergence.md, generated on the circuit of commit 6ba53e3; both points converged (D edges within 6 ps, the first 242 and 334 bits and the averages equal) |
 | `make linearity` | the readout from the bench bridge at the card ratios of -40, 20 and 85 C for 1000 clocks each, against the model | doc/linearity.md, generated; run once at tt on the circuit of commit 2340d23, with the kit-cell clock generator and flip-flop, and not run again since (three 1025-clock runs of 4,324 to 4,715 CPU seconds, no retiming miss), tabulated again with `--reuse` once the table gained its retiming check |
-| `make crossings` | each block's shortest bench at ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss with res and cap low; ff with res and cap high | doc/crossings.md, generated on the circuit of commit 97027e9, with the kit-cell clock generator and flip-flop, and not run again since |
+| `make crossings` | each block's shortest bench, the headroom bench among them, at ss, -40 C, 1.98 V; ff, 85 C, 1.62 V; ss with res and cap low; ff with res and cap high | doc/crossings.md, generated on the circuit of commit 6ba53e3: every row met, int1's chopped gain 93.6 to 99.3 dB and its smallest saturation margin 83.9 mV |
 | `make layout-png` | the picture of the int1 core layout | doc/int1_core_layout.png |
-| `make margins RUN="CI run of commit ..."` | the margins table of every binding row from the reports of a sign-off run (build/signoff/sorbit/report.json and build/signoff/int1_core/report.json unless `REPORT=` names others), with the model's card and simulated readings side by side | doc/margins.md, generated by doc/margins.py |
-| `make plots SPEC=folder` | the datasheet's curves from the model and int1_loop runs of a sign-off run | doc/plots/*.png, generated by doc/plots.py from the CI run of commit 89b7f13 |
+| `make margins RUN="CI run of commit ..."` | the margins table of every binding row from the reports of a sign-off run (build/signoff/sorbit/report.json and build/signoff/int1_core/report.json unless `REPORT=` names others), with the model's card and simulated readings side by side | doc/margins.md, generated by doc/margins.py from the CI run of commit 6ba53e3 |
+| `make plots SPEC=folder` | the datasheet's curves from the model and int1_loop runs of a sign-off run | doc/plots/*.png, generated by doc/plots.py from the CI run of commit 6ba53e3 |
 
 The CPU table of a converter run (by event and by block) is in doc/notes/converter_cpu_time.md, and the choice of the converter options in doc/notes/converter_options.md.
 
 ## CPU time
 
-In the CI run above, `.ci/run` took 19.5 minutes on 8 cores and its sign-off runs 102.6 CPU minutes together (102.4 for signoff/sorbit.toml, 0.2 for signoff/int1_core.toml), against the budget of 60 minutes and 300 CPU minutes. `signoff run signoff/sorbit.toml` simulates the converter eleven times. Each of those runs took 5.9 to 7.6 CPU minutes of ngspice's own process, which every deck reports from /proc, and the modulator at tt and 27 C 7.1 CPU minutes. `make` on a fresh clone of commit 40e0e1e (the same circuits and decks) with an empty HOME ran the same modulator run in 6.8 CPU minutes (405.5 s, printed by `make`) and took 8.7 minutes in all. The model bench took 136 to 146 CPU seconds a corner, and the planted Rn fault runs it again at every corner. Note that ngspice's own "Total analysis time" is elapsed time, not CPU time, so the figures of earlier runs that quoted it as CPU time read high on a busy machine.
+In the CI run above, `.ci/run` took 30.8 minutes on 8 cores and its sign-off runs 147.9 CPU minutes together (147.7 for signoff/sorbit.toml, 0.3 for signoff/int1_core.toml), against the budget of 60 minutes and 300 CPU minutes. Two convergence points and the crossing corners ran on the same machine during that run, so its wall clock reads high: the CI run of commit d947293, the same circuits and decks but for the modulator deck's start values, ran alone in 22.7 minutes and 124.5 CPU minutes, with its modulator run at slow_cold stopped early at its false operating point check. `signoff run signoff/sorbit.toml` simulates the converter eleven times, each in 7.6 to 9.8 CPU minutes of ngspice's own process, which every deck reports from /proc. The offset bench now draws 30 samples at every corner, 270 runs of about 14 CPU seconds each, and the model bench takes about 215 CPU seconds a corner; the planted Rn fault runs the model again at every corner. Note that ngspice's own "Total analysis time" is elapsed time, not CPU time.
 
-The cut came from the circuit: a clock generator and a retiming flip-flop of the project's own transistors, with which the converter decks resolve every decision at trtol 1 in place of 0.5, and a model edge deck that starts settled. doc/notes/converter_cpu_time.md lists every attempt with its run, doc/notes/converter_options.md the choice of the options, and doc/notes/model_blocks_decks.md the model bench's decks.
+The int1 core's CMFB sense resistors are each drawn as one xhigh_po serpentine: as 60 kit segments they were 120 behavioural devices in the extraction and made every converter run about 2.5 times slower (doc/notes/int1_headroom_redesign.md). doc/notes/converter_cpu_time.md lists the earlier attempts on the converter's CPU time, doc/notes/converter_options.md the choice of the options, and doc/notes/model_blocks_decks.md the model bench's decks.
 
 ## Repository
 
