@@ -210,12 +210,12 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails():
     with pytest.raises(MeasurementError):
-        bitstream.read_columns(os.path.join(CASES, "garbled.dat"), ["clk", "bs"])
+        bitstream.read_columns(os.path.join(CASES, "garbled_columns.txt"), ["clk", "bs"])
 
 
 def test_file_with_a_column_missing_fails():
     with pytest.raises(MeasurementError):
-        bitstream.read_columns(os.path.join(CASES, "replica.dat"), ["a", "b", "c", "d", "e"])
+        bitstream.read_columns(os.path.join(CASES, "replica_columns.txt"), ["a", "b", "c", "d", "e"])
 
 
 def write_bitstream(folder, bits):
