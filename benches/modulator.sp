@@ -25,14 +25,7 @@ xdut vdd 0 clk en bs sorbit
 * these as initial conditions.
 .ic v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0 v(xdut.xreadout.xcomparator.dq)={vdd} v(xdut.xreadout.xcomparator.dqb)=0
 
-* The bridge's nodes sit between xhigh_po bodies, whose behavioural model
-* overflowed in the first iteration of the operating point at fast_hot, 85 C,
-* once each DAC resistor was split at a capacitor, and has a false operating
-* point hundreds of volts away, which gmin stepping found at slow_cold. With EN
-* low the bridge is off and they rest at VSS: the nodesets start the operating
-* point there and the initial conditions hold the transient's there.
-.nodeset v(xdut.xbridge.dma)=0 v(xdut.xbridge.dmb)=0 v(xdut.a)=0 v(xdut.b)=0 v(xdut.xbridge.swa)=0 v(xdut.xbridge.swb)=0
-.ic v(xdut.xbridge.dma)=0 v(xdut.xbridge.dmb)=0
+.include benches/bridge_start.inc
 
 .control
 set num_threads=1

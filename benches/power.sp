@@ -25,13 +25,7 @@ xdut vdd 0 clk en bs sorbit
 * mismatch does.
 .nodeset v(xdut.xreadout.xcomparator.q)={vdd} v(xdut.xreadout.xcomparator.qb)=0
 
-* The bridge's nodes sit between xhigh_po bodies, whose behavioural model has a
-* false operating point hundreds of volts away, which gmin stepping found at
-* slow_cold. With EN low the bridge is off and they rest at VSS: the nodesets
-* start the operating point there and the initial conditions hold the
-* transient's there.
-.nodeset v(xdut.xbridge.dma)=0 v(xdut.xbridge.dmb)=0 v(xdut.a)=0 v(xdut.b)=0 v(xdut.xbridge.swa)=0 v(xdut.xbridge.swb)=0
-.ic v(xdut.xbridge.dma)=0 v(xdut.xbridge.dmb)=0
+.include benches/bridge_start.inc
 
 .control
 set num_threads=1

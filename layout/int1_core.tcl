@@ -16,9 +16,9 @@ set trackWidth 0.4
 set deviceGap 1.0
 
 # kit cells: resistor segments and the MIM plates
-foreach {kind w l} {high 1.0 25.0 high 1.0 18.75 high 0.35 34.0 high 1.0 5.0} {
-    load [format "int1_core_r%s_%s_%s" $kind [string map {. p} $w] [string map {. p} $l]] -silent
-    sky130::sky130_fd_pr__res_${kind}_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_${kind}_po_0p35_defaults] [list w $w l $l guard 0]]
+foreach {w l} {1.0 25.0 1.0 18.75 0.35 34.0 1.0 5.0} {
+    load [format "int1_core_rhp_%s_%s" [string map {. p} $w] [string map {. p} $l]] -silent
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $w l $l guard 0]]
     save
 }
 foreach size {23 7} {
@@ -204,10 +204,10 @@ foreach spec {
 # poly resistors as straight segments in series, top ends toward the channel
 set segmentPitch(0.35) 1.0
 set segmentPitch(1.0) 1.8
-proc resistor {w l count xEnd side endA endB {kind high}} {
+proc resistor {w l count xEnd side endA endB} {
     global segmentPitch
     set seg [expr {double($l) / $count}]
-    set cell [format "int1_core_r%s_%s_%s" $kind [string map {. p} $w] [string map {. p} $seg]]
+    set cell [format "int1_core_rhp_%s_%s" [string map {. p} $w] [string map {. p} $seg]]
     set half [expr {$seg / 2.0 + 1.0}]
     set yCenter [expr {-1.6 - $seg / 2.0 - 2.08}]
     set pitch $segmentPitch($w)
