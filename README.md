@@ -170,7 +170,7 @@ The CPU table of a converter run (by event and by block) is in doc/notes/convert
 
 ## CPU time
 
-In the CI run above, `.ci/run` took 30.8 minutes on 8 cores and its sign-off runs 147.9 CPU minutes together (147.7 for signoff/sorbit.toml, 0.3 for signoff/int1_core.toml), against the budget of 60 minutes and 300 CPU minutes. Two convergence points and the crossing corners ran on the same machine during that run, so its wall clock reads high: the CI run of commit d947293, the same circuits and decks but for the modulator deck's start values, ran alone in 22.7 minutes and 124.5 CPU minutes, with its modulator run at slow_cold stopped early at its false operating point check. `signoff run signoff/sorbit.toml` simulates the converter eleven times, each in 7.6 to 9.8 CPU minutes of ngspice's own process, which every deck reports from /proc. The offset bench now draws 30 samples at every corner, 270 runs of about 14 CPU seconds each, and the model bench takes about 215 CPU seconds a corner; the planted Rn fault runs the model again at every corner. `make` on a fresh clone of commit 9c44673 (the circuits and decks of 6ba53e3) with an empty HOME exited 0 after 8.4 minutes, and its modulator run at tt and 27 C took 419.7 CPU seconds (average 0.50575, ideal 0.50577, error 2.2e-05, no retiming miss, 128.7 uW). Note that ngspice's own "Total analysis time" is elapsed time, not CPU time.
+The last CI run, on a fresh clone of commit 908f047 (the circuits of 6ba53e3, with the bridge's start values in one include), gave every figure of this README unchanged, ended SIGNOFF OPEN with only edge_charge open, and ran alone: `.ci/run` took 23.2 minutes on 8 cores and its sign-off runs 131.7 CPU minutes together (131.4 for signoff/sorbit.toml, 0.3 for signoff/int1_core.toml), against the budget of 60 minutes and 300 CPU minutes. In the CI run of commit 6ba53e3, `.ci/run` took 30.8 minutes and 147.9 CPU minutes. Two convergence points and the crossing corners ran on the same machine during that run, so its wall clock reads high: the CI run of commit d947293, the same circuits and decks but for the modulator deck's start values, ran alone in 22.7 minutes and 124.5 CPU minutes, with its modulator run at slow_cold stopped early at its false operating point check. `signoff run signoff/sorbit.toml` simulates the converter eleven times, each in 7.6 to 9.8 CPU minutes of ngspice's own process, which every deck reports from /proc. The offset bench now draws 30 samples at every corner, 270 runs of about 14 CPU seconds each, and the model bench takes about 215 CPU seconds a corner; the planted Rn fault runs the model again at every corner. `make` on a fresh clone of commit 9c44673 (the circuits and decks of 6ba53e3) with an empty HOME exited 0 after 8.4 minutes, and its modulator run at tt and 27 C took 419.7 CPU seconds (average 0.50575, ideal 0.50577, error 2.2e-05, no retiming miss, 128.7 uW). Note that ngspice's own "Total analysis time" is elapsed time, not CPU time.
 
 The int1 core's CMFB sense resistors are each drawn as one xhigh_po serpentine: as 60 kit segments they were 120 behavioural devices in the extraction and made every converter run about 2.5 times slower (doc/notes/int1_headroom_redesign.md). doc/notes/converter_cpu_time.md lists the earlier attempts on the converter's CPU time, doc/notes/converter_options.md the choice of the options, and doc/notes/model_blocks_decks.md the model bench's decks.
 

@@ -35,6 +35,7 @@ At fast_hot the PMOS half of int1's folded cascode has one Vsg of the output PMO
 - In the CI run of commit 873179e, sample 14 of the offset bench at slow_cold stopped at the bench's own bias check. The CMFB had switched MPCA off and the outputs still sat 114 mV under VDD/2 (CMS 0.699 V against VCM 0.811 V). With MPA at 8/3 x8 the nominal MPCA current at slow_cold was 0.8 uA, 29 % of the CMFB's range, and MNREF, MPN and MPREF each move every NMOS or every PMOS source together, so their mismatch moves the current that the CMFB must make up. This is the cause of the slow_cold samples that stopped at the bias check before the redesign too: the CMFB, not the check's threshold. MPA at x7 (MPCA 1.4 uA of 2.8 uA at slow_cold) then left sample 7 stopped the other way, the CMFB at the top of its range and the outputs 100 mV high. Fix: MPA at x6 and the CMFB tail at x4, which puts MPCA at 1.9 uA of 5.6 uA at slow_cold, 3.3 of 8.5 uA at tt and 5.0 of 12 uA at fast_hot on the schematic. A 4/4 MNREF, tried for less mismatch, changed the NMOS mirror ratio through its length (the sinks fell by 38 % at slow_cold) and was dropped.
 - The model's noise deck closes int1's DC loop through 20 Mohm, and at slow_cold, -40 C its operating point fell into int1's second operating point (outputs at 1.7 mV, inputs at 0.37 V), so the noise read 4.6e-10 V^2/Hz and the model stopped on a loop parameter that was not a number. Fix: start values at mid supply for int1's inputs, outputs and CMFB nodes.
 - The same CI run failed eight runs on an error line in the log: the body expression of an xhigh_po resistor (in the bridge's DAC halves, and once in the int1 sense resistor) overflowed while gmin stepping searched for the operating point of a deck whose bridge floats with EN low. ngspice recovered each time, but the sign-off fails a run whose log holds an error. Fix: `.option rshunt=1e12` in every deck that holds an xhigh_po body, which ties each node to ground through 1 Tohm. It moved the power-down current at fast_hot from 0.4915 to 0.4935 uA and the supply power not at all.
+- The modulator deck's first check of the DAC midpoints read vectors that its save list left out, so every modulator run of the CI run of commit 1b5509e stopped on an error. With them saved, the explicit operating point at slow_cold still found the false point (a midpoint at 396 V) in the CI run of commit d947293. Fix: the midpoints are saved, held at VSS by initial conditions (benches/bridge_start.inc, shared with the power decks) and checked at the transient's first point.
 - Scratch decks of this work first ran without ngspice's hsa compatibility mode, which the sign-off sets. The comparator's hvt models then fail their parameter check at -40 C. Scratch decks need `set ngbehavior=hsa` in a .spiceinit beside them.
 
 ## Figures
